@@ -1,0 +1,108 @@
+"""Figures of the full-scale biphasic pulse from the pulse bench's table."""
+
+import argparse
+import os
+
+import numpy as np
+
+from analysis.waveform import MeasurementError, crossings, high_windows, main_guard, mean_over, read_table, report
+
+COLUMNS = ["v(e_stim)", "v(e_ret)", "v(load_mid)", "v(xdut.x)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.n)",
+           "v(xdut.steer)", "v(xdut.s1)", "v(xdut.lss)", "v(xdut.vb)", "v(xdut.vcas)", "i(vsupply)", "i(vlogic)"]
+EDGE_GUARD = 10e-9
+CLOCK_PERIOD = 100e-9
+SETTLE = 1e-6
+
+
+def phase_windows(table, vdd):
+    """The cathodic and the anodic window, each from the sink's steering edge to its release."""
+    windows = high_windows(table["time"], table["v(xdut.steer)"], vdd / 2)
+    if len(windows) != 2:
+        raise MeasurementError(f"expected one cathodic and one anodic window of STEER, found {len(windows)}")
+    kinds = []
+    for start, end in windows:
+        middle = (start + end) / 2
+        kinds.append("cathodic" if np.interp(middle, table["time"], table["v(xdut.lss)"]) > vdd / 2 else "anodic")
+    if kinds != ["cathodic", "anodic"]:
+        raise MeasurementError(f"the windows come as {kinds}, not cathodic then anodic")
+    return dict(zip(kinds, windows))
+
+
+def flatness(time, current, start, end, edges, setting):
+    """Largest error of the load current against its setting, in %, outside EDGE_GUARD of every edge."""
+    keep = (time > start + EDGE_GUARD) & (time < end - EDGE_GUARD)
+    for edge in edges:
+        keep &= np.abs(time - edge) > EDGE_GUARD
+    if np.count_nonzero(keep) < 10:
+        raise MeasurementError("too few samples left between the switching edges")
+    return float(np.max(np.abs(current[keep] - setting)) / setting * 100)
+
+
+def figures(table, vdd, load_ohm, setting_ma, controller_ua):
+    time = table["time"]
+    load_current = (table["v(e_ret)"] - table["v(load_mid)"]) / load_ohm
+    windows = phase_windows(table, vdd)
+    result = {}
+
+    # mean current of each phase
+    for kind, sign in (("cathodic", 1), ("anodic", -1)):
+        start, end = windows[kind]
+        result[f"{kind}_ma"] = sign * mean_over(time, load_current, start, end) * 1e3
+
+    # flatness outside every switching edge
+    worst = 0.0
+    for kind, sign in (("cathodic", 1), ("anodic", -1)):
+        start, end = windows[kind]
+        edges = np.concatenate([crossings(time, table["v(xdut.s1)"], vdd / 2, direction) for direction in (+1, -1)])
+        edges = edges[(edges > start) & (edges < end)]
+        if len(edges) < 10:
+            raise MeasurementError(f"only {len(edges)} chopping edges in the {kind} window")
+        worst = max(worst, flatness(time, sign * load_current, start, end, edges, setting_ma * 1e-3))
+    result["flatness_pct"] = worst
+
+    # blocking capacitor swing
+    swing_1 = np.abs(table["v(xdut.x)"] - table["v(xdut.p1)"])
+    swing_2 = np.abs(table["v(xdut.x)"] - table["v(xdut.p2)"])
+    result["cap_swing_v"] = float(max(swing_1.max(), swing_2.max()))
+
+    # overhead over whole clock periods of the cathodic phase
+    start, end = windows["cathodic"]
+    periods = int((end - start - 2 * SETTLE) / CLOCK_PERIOD)
+    if periods < 10:
+        raise MeasurementError("the cathodic window is too short for the overhead")
+    span = (start + SETTLE, start + SETTLE + periods * CLOCK_PERIOD)
+    supply = -mean_over(time, table["i(vsupply)"], *span) - mean_over(time, table["i(vlogic)"], *span)
+    stimulus = mean_over(time, load_current, *span)
+    result["analog_overhead_ua"] = (supply - stimulus) * 1e6
+    result["controller_estimate_ua"] = controller_ua
+    result["overhead_ua"] = result["analog_overhead_ua"] + controller_ua
+
+    # bias excursion from the DAC enable to the end of the pulse
+    span = (windows["cathodic"][0] - 500e-9, windows["anodic"][1])
+    inside = (time > span[0]) & (time < span[1])
+    for name in ("vb", "vcas"):
+        values = table[f"v(xdut.{name})"]
+        reference = np.median(values[inside])
+        result[f"{name}_excursion_mv"] = float(np.max(np.abs(values[inside] - reference)) * 1e3)
+    return result
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("table", nargs="?", help="wrdata table; default pulse.txt in $SIGNOFF_DIR")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in V; default $SIGNOFF_VDD")
+    parser.add_argument("--load-ohm", type=float, default=1000.0)
+    parser.add_argument("--setting-ma", type=float, default=255 * 3.922e-3)
+    parser.add_argument("--controller-ua", type=float, default=20.0,
+                        help="controller supply current, an estimate until its routed power is known")
+    args = parser.parse_args()
+    path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pulse.txt")
+    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not vdd > 0:
+        raise MeasurementError("no supply voltage: give --vdd or set SIGNOFF_VDD")
+    print(f"reading {path}")
+    report(figures(read_table(path, COLUMNS), vdd, args.load_ohm, args.setting_ma, args.controller_ua))
+
+
+if __name__ == "__main__":
+    main_guard(main)

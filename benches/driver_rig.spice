@@ -1,0 +1,60 @@
+* Whole-driver rig
+
+* supplies
+.param vdd=3.6 vddl=1.8 rload=1k
+vsupply vdd 0 {vdd}
+vlogic vddl 0 {vddl}
+
+* reference current with its source resistance
+ireference vdd iref 7.843u
+rreference vdd iref 100meg
+
+* bench clock, exactly 50% at the 50% level
+vclock clock_source 0 pulse(0 {vddl} 50n 0.3n 0.3n 49.7n 100n)
+rclock clock_source clk 100
+
+* reset released after 200 ns
+vreset reset_source 0 pwl(0 0 200n 0 200.3n {vddl})
+rreset reset_source rst_n 1k
+
+* driver under test
+xdut vdd vddl 0 iref clk e_stim e_ret code0 code1 code2 code3 code4 code5 code6 code7
++ hs_stim hs_ret ls_stim ls_ret sl chop preset comp_low hfcs_driver
+
+* electrode load and pins
+rload e_ret load_mid {rload}
+cload load_mid e_stim 1u
+cpin_stim e_stim 0 1p
+cpin_ret e_ret 0 1p
+
+* controller in Icarus
+* The thresholds of the input bridge are equal because an unknown band between them gives Icarus two posedges per clock edge.
+.model logic_in adc_bridge in_low={vddl/2} in_high={vddl/2}
+.model logic_out dac_bridge out_low=0 out_high={vddl} t_rise=0.3n t_fall=0.3n
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/drv_ctrl"]
+ainputs [clk rst_n phase1 phase0 host7 host6 host5 host4 host3 host2 host1 host0 test comp_low]
++ [d_clk d_rst_n d_phase1 d_phase0 d_host7 d_host6 d_host5 d_host4 d_host3 d_host2 d_host1 d_host0 d_test d_comp_low] logic_in
+actrl [d_clk d_rst_n d_phase1 d_phase0 d_host7 d_host6 d_host5 d_host4 d_host3 d_host2 d_host1 d_host0 d_test d_comp_low]
++ [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_hs_stim d_hs_ret d_ls_stim d_ls_ret d_sl d_chop d_preset
++ d_comply_err d_test_done d_test_open] controller
+aoutputs [d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_hs_stim d_hs_ret d_ls_stim d_ls_ret d_sl d_chop d_preset
++ d_comply_err d_test_done d_test_open]
++ [pre7 pre6 pre5 pre4 pre3 pre2 pre1 pre0 pre_hs_stim pre_hs_ret pre_ls_stim pre_ls_ret pre_sl pre_chop pre_preset
++ comply_err test_done test_open] logic_out
+
+* controller output buffers
+xbuffer7 pre7 0 0 vddl vddl code7 sky130_fd_sc_hd__buf_2
+xbuffer6 pre6 0 0 vddl vddl code6 sky130_fd_sc_hd__buf_2
+xbuffer5 pre5 0 0 vddl vddl code5 sky130_fd_sc_hd__buf_2
+xbuffer4 pre4 0 0 vddl vddl code4 sky130_fd_sc_hd__buf_2
+xbuffer3 pre3 0 0 vddl vddl code3 sky130_fd_sc_hd__buf_2
+xbuffer2 pre2 0 0 vddl vddl code2 sky130_fd_sc_hd__buf_2
+xbuffer1 pre1 0 0 vddl vddl code1 sky130_fd_sc_hd__buf_2
+xbuffer0 pre0 0 0 vddl vddl code0 sky130_fd_sc_hd__buf_2
+xbuffer_hs_stim pre_hs_stim 0 0 vddl vddl hs_stim sky130_fd_sc_hd__buf_2
+xbuffer_hs_ret pre_hs_ret 0 0 vddl vddl hs_ret sky130_fd_sc_hd__buf_2
+xbuffer_ls_stim pre_ls_stim 0 0 vddl vddl ls_stim sky130_fd_sc_hd__buf_2
+xbuffer_ls_ret pre_ls_ret 0 0 vddl vddl ls_ret sky130_fd_sc_hd__buf_2
+xbuffer_sl pre_sl 0 0 vddl vddl sl sky130_fd_sc_hd__buf_2
+xbuffer_chop pre_chop 0 0 vddl vddl chop sky130_fd_sc_hd__buf_2
+xbuffer_preset pre_preset 0 0 vddl vddl preset sky130_fd_sc_hd__buf_2

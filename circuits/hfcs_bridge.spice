@@ -1,0 +1,39 @@
+* HFCS bridge
+.subckt hfcs_bridge VDD VSS E_STIM E_RET X N P1 P2 HSS_B HSR_B LSS LSS_B LSR LSR_B SLG SLG_B S1 S1_B S2 S2_B S3 S3_B S4 S4_B
+
+* High-side switches
+XHS_STIM E_STIM HSS_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=18 mult=18
+XHS_RET E_RET HSR_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=18 mult=18
+
+* Low-side transmission gates
+* The PMOS n-wells sit on the electrode pins, which never fall below X, to remove the body effect at X near VDD - 1.2 V.
+XLS_STIM_N E_STIM LSS X VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=26 mult=26
+XLS_STIM_P E_STIM LSS_B X E_STIM sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=26 mult=26
+XLS_RET_N E_RET LSR X VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=26 mult=26
+XLS_RET_P E_RET LSR_B X E_RET sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=26 mult=26
+
+* Electrode short
+XSL_N E_STIM SLG E_RET VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XSL_P E_STIM SLG_B E_RET VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=2 mult=2
+
+* Blocking capacitors, 55 units of 30 um x 30 um each, top plate on X
+XC1 X P1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55
+XC2 X P2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55
+
+* Capacitor switches to N
+* Each NMOS sits in its own p-well over deep n-well, tied to N, and each PMOS n-well is tied to P1 or P2.
+* Both remove the body effect at mid-rail, which halves the gate area switched at 10 MHz. P1 and P2 never fall below N.
+* The p-well to deep n-well junction (about 0.09 pF a switch) is not modelled and comes with the extracted netlist.
+XS1_N P1 S1 N N sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=12 mult=12
+XS1_P P1 S1_B N P1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=20 mult=20
+XS2_N P2 S2 N N sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=12 mult=12
+XS2_P P2 S2_B N P2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=20 mult=20
+
+* Capacitor shorts
+* Same well scheme, with the p-well on P1 or P2 and the n-well on X, since X never falls below P1 or P2.
+XS3_N X S3 P1 P1 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=10 mult=10
+XS3_P X S3_B P1 X sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=16 mult=16
+XS4_N X S4 P2 P2 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=10 mult=10
+XS4_P X S4_B P2 X sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=16 mult=16
+
+.ends hfcs_bridge

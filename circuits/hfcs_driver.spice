@@ -1,0 +1,56 @@
+* HFCS electrode driver
+.subckt hfcs_driver VDD VDDL VSS IREF CLK E_STIM E_RET CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7
++ HS_STIM HS_RET LS_STIM LS_RET SL CHOP PRESET COMP_LOW
+
+* data shifters
+xshift_b0 VDD VDDL VSS CODE0 b0 level_shift
+xshift_b1 VDD VDDL VSS CODE1 b1 level_shift
+xshift_b2 VDD VDDL VSS CODE2 b2 level_shift
+xshift_b3 VDD VDDL VSS CODE3 b3 level_shift
+xshift_b4 VDD VDDL VSS CODE4 b4 level_shift
+xshift_b5 VDD VDDL VSS CODE5 b5 level_shift
+xshift_b6 VDD VDDL VSS CODE6 b6 level_shift
+xshift_b7 VDD VDDL VSS CODE7 b7 level_shift
+xshift_hs_stim VDD VDDL VSS HS_STIM hs_stim level_shift
+xshift_hs_ret VDD VDDL VSS HS_RET hs_ret level_shift
+xshift_ls_stim VDD VDDL VSS LS_STIM ls_stim level_shift
+xshift_ls_ret VDD VDDL VSS LS_RET ls_ret level_shift
+xshift_sl VDD VDDL VSS SL sl level_shift
+xshift_chop VDD VDDL VSS CHOP chop level_shift
+xshift_preset VDD VDDL VSS PRESET preset level_shift
+
+* phase generator
+xphase VDD VDDL VSS CLK hs_stim hs_ret ls_stim ls_ret sl chop preset
++ hss_b hsr_b lss lss_b lsr lsr_b slg slg_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b steer den stb phase_gen
+
+* switch bridge and blocking capacitors
+xbridge VDD VSS E_STIM E_RET x n p1 p2 hss_b hsr_b lss lss_b lsr lsr_b slg slg_b
++ s1 s1_b s2 s2_b s3 s3_b s4 s4_b hfcs_bridge
+
+* current sink and its reference
+xdac VDD VSS n vb vcas b0 b1 b2 b3 b4 b5 b6 b7 den steer dac_sink
+xref VDD VSS IREF vb vcas vth ref_mirror
+
+* compliance comparator
+xcomp VDD VDDL VSS n vth stb COMP_LOW comply_comp
+
+* estimated wire loads
+* The MIM bottom plates see met3 over field oxide across 50,000 um2, about 0.4 pF each.
+cwire_x x VSS 0.15p
+cwire_n n VSS 0.15p
+cwire_p1 p1 VSS 0.4p
+cwire_p2 p2 VSS 0.4p
+cwire_vb vb VSS 0.2p
+cwire_vcas vcas VSS 0.2p
+cwire_vth vth VSS 0.05p
+cwire_s1 s1 VSS 0.03p
+cwire_s1_b s1_b VSS 0.03p
+cwire_s2 s2 VSS 0.03p
+cwire_s2_b s2_b VSS 0.03p
+cwire_s3 s3 VSS 0.03p
+cwire_s3_b s3_b VSS 0.03p
+cwire_s4 s4 VSS 0.03p
+cwire_s4_b s4_b VSS 0.03p
+cwire_stb stb VSS 0.02p
+cwire_steer steer VSS 0.05p
+.ends hfcs_driver

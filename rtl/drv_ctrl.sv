@@ -1,0 +1,208 @@
+// Electrode driver controller
+`timescale 1ns / 1ps
+
+module drv_ctrl (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic [1:0] phase,
+    input  logic [7:0] code,
+    input  logic       test,
+    input  logic       comp_low,
+    output logic [7:0] code_on,
+    output logic       hs_stim,
+    output logic       hs_ret,
+    output logic       ls_stim,
+    output logic       ls_ret,
+    output logic       sl,
+    output logic       chop,
+    output logic       preset,
+    output logic       comply_err,
+    output logic       test_done,
+    output logic       test_open
+);
+
+  // Requested phase
+  localparam logic [1:0] PHASE_DISCHARGE  = 2'b00;
+  localparam logic [1:0] PHASE_CATHODIC   = 2'b01;
+  localparam logic [1:0] PHASE_ANODIC     = 2'b10;
+  localparam logic [1:0] PHASE_INTERPHASE = 2'b11;
+
+  // Bridge states, one step a clock cycle
+  typedef enum logic [3:0] {
+    DISCHARGE,
+    REST,
+    PRESET_CATHODIC,
+    CATHODIC,
+    HOLD_CATHODIC,
+    OPEN_CATHODIC,
+    SWAP_ANODIC,
+    PRESET_ANODIC,
+    ANODIC,
+    HOLD_ANODIC,
+    OPEN_ANODIC
+  } state_t;
+
+  // Test sequence steps
+  typedef enum logic [1:0] {
+    TEST_IDLE,
+    TEST_CATHODIC,
+    TEST_ANODIC,
+    TEST_FINISH
+  } test_step_t;
+
+  localparam int ARM_CYCLES = 2;
+  localparam int BURST_CYCLES = 8;
+
+  state_t state, next_state;
+  test_step_t test_step;
+  logic [7:0] code_latched;
+  logic [1:0] armed_count;
+  logic [3:0] burst_count;
+  logic test_last;
+  logic low_seen;
+  logic first_decision;
+  logic [1:0] target;
+
+  wire active = (state == CATHODIC) || (state == ANODIC);
+  wire test_start = test && !test_last && (state == DISCHARGE) && (test_step == TEST_IDLE);
+  wire armed = (armed_count >= ARM_CYCLES);
+  wire second_low = active && !first_decision && comp_low && low_seen;
+
+  // Pick the target phase: the host's, or the test sequence's
+  always_comb begin
+    case (test_step)
+      TEST_CATHODIC: target = PHASE_CATHODIC;
+      TEST_ANODIC:   target = PHASE_ANODIC;
+      TEST_FINISH:   target = PHASE_DISCHARGE;
+      default:       target = test_start ? PHASE_INTERPHASE : phase;
+    endcase
+  end
+
+  // Step toward the target, opening switches a cycle before closing others
+  always_comb begin
+    next_state = state;
+    case (state)
+      DISCHARGE:       if (target != PHASE_DISCHARGE) next_state = REST;
+      REST: begin
+        if (target == PHASE_DISCHARGE) next_state = DISCHARGE;
+        else if (target == PHASE_CATHODIC && armed) next_state = PRESET_CATHODIC;
+        else if (target == PHASE_ANODIC && armed) next_state = SWAP_ANODIC;
+      end
+      PRESET_CATHODIC: if (target == PHASE_CATHODIC) next_state = CATHODIC;
+                       else next_state = OPEN_CATHODIC;
+      CATHODIC:        if (target != PHASE_CATHODIC) next_state = HOLD_CATHODIC;
+      HOLD_CATHODIC:   next_state = OPEN_CATHODIC;
+      OPEN_CATHODIC:   next_state = REST;
+      SWAP_ANODIC:     if (target == PHASE_ANODIC) next_state = PRESET_ANODIC;
+                       else next_state = REST;
+      PRESET_ANODIC:   if (target == PHASE_ANODIC) next_state = ANODIC;
+                       else next_state = OPEN_ANODIC;
+      ANODIC:          if (target != PHASE_ANODIC) next_state = HOLD_ANODIC;
+      HOLD_ANODIC:     next_state = OPEN_ANODIC;
+      OPEN_ANODIC:     next_state = REST;
+      default:         next_state = DISCHARGE;
+    endcase
+  end
+
+  // Bridge state and code latch
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state <= DISCHARGE;
+      code_latched <= '0;
+      armed_count <= '0;
+    end else begin
+      state <= next_state;
+      if (state == DISCHARGE && next_state == REST) code_latched <= test_start ? 8'hff : code;
+      if (next_state == DISCHARGE) armed_count <= '0;
+      else if (!armed) armed_count <= armed_count + 1'b1;
+    end
+  end
+
+  // Compliance decisions, the first of each phase ignored
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      low_seen <= 1'b0;
+      first_decision <= 1'b1;
+      comply_err <= 1'b0;
+    end else if (!active) begin
+      low_seen <= 1'b0;
+      first_decision <= 1'b1;
+      if (state == PRESET_CATHODIC || state == PRESET_ANODIC) comply_err <= 1'b0;
+    end else begin
+      first_decision <= 1'b0;
+      low_seen <= !first_decision && comp_low;
+      if (second_low) comply_err <= 1'b1;
+    end
+  end
+
+  // Electrode test sequence
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      test_step <= TEST_IDLE;
+      test_last <= 1'b0;
+      burst_count <= '0;
+      test_done <= 1'b0;
+      test_open <= 1'b0;
+    end else begin
+      test_last <= test;
+      if (!active) burst_count <= '0;
+      else burst_count <= burst_count + 1'b1;
+      case (test_step)
+        TEST_IDLE: if (test_start) begin
+          test_step <= TEST_CATHODIC;
+          test_done <= 1'b0;
+          test_open <= 1'b0;
+        end
+        TEST_CATHODIC: begin
+          if (second_low) begin
+            test_open <= 1'b1;
+            test_step <= TEST_FINISH;
+          end else if (state == CATHODIC && burst_count == BURST_CYCLES - 1) test_step <= TEST_ANODIC;
+        end
+        TEST_ANODIC: begin
+          if (second_low) begin
+            test_open <= 1'b1;
+            test_step <= TEST_FINISH;
+          end else if (state == ANODIC && burst_count == BURST_CYCLES - 1) test_step <= TEST_FINISH;
+        end
+        TEST_FINISH: if (state == DISCHARGE) begin
+          test_done <= 1'b1;
+          test_step <= TEST_IDLE;
+        end
+        default: test_step <= TEST_IDLE;
+      endcase
+    end
+  end
+
+  // Decode the switches of the coming state: hs_stim hs_ret ls_stim ls_ret sl chop preset
+  logic [6:0] switches;
+  always_comb begin
+    case (next_state)
+      DISCHARGE:       switches = 7'b0100100;
+      REST:            switches = 7'b0100000;
+      PRESET_CATHODIC: switches = 7'b0110001;
+      CATHODIC:        switches = 7'b0110010;
+      HOLD_CATHODIC:   switches = 7'b0110011;
+      OPEN_CATHODIC:   switches = 7'b0100011;
+      SWAP_ANODIC:     switches = 7'b0000000;
+      PRESET_ANODIC:   switches = 7'b1001001;
+      ANODIC:          switches = 7'b1001010;
+      HOLD_ANODIC:     switches = 7'b1001011;
+      OPEN_ANODIC:     switches = 7'b0000011;
+      default:         switches = 7'b0100100;
+    endcase
+  end
+
+  // Register the outputs so that every pin moves at the clock edge
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      {hs_stim, hs_ret, ls_stim, ls_ret, sl, chop, preset} <= 7'b0100100;
+      code_on <= '0;
+    end else begin
+      {hs_stim, hs_ret, ls_stim, ls_ret, sl, chop, preset} <= switches;
+      code_on <= (next_state == DISCHARGE) ? 8'h00 :
+                 (state == DISCHARGE) ? (test_start ? 8'hff : code) : code_latched;
+    end
+  end
+
+endmodule

@@ -1,0 +1,103 @@
+"""Pulse figures on synthetic waveforms with known answers."""
+
+import numpy as np
+import pytest
+
+from analysis import pulse
+from analysis.waveform import MeasurementError, read_table
+from tables import square, step, write_table
+
+VDD = 3.6
+CATHODIC = (1e-6, 11e-6)
+ANODIC = (13e-6, 23e-6)
+
+
+def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_error=0.0, swap=False):
+    time = np.arange(0, 25e-6, 1e-9)
+    first, second = (ANODIC, CATHODIC) if swap else (CATHODIC, ANODIC)
+    current = step(time, *first, cathodic_ma * 1e-3) - step(time, *second, anodic_ma * 1e-3)
+
+    # one slow error in each phase, and an edge spike that the guard must hide
+    current += step(time, first[0] + 3e-6, first[0] + 3.2e-6, cathodic_error * 1e-3)
+    current -= step(time, second[0] + 3e-6, second[0] + 3.2e-6, anodic_error * 1e-3)
+    edge = first[0] + 2e-6
+    current += step(time, edge - 5e-9, edge + 5e-9, 0.5e-3)
+
+    chopping = square(time, first[0], first[1], 100e-9, VDD) + square(time, second[0], second[1], 100e-9, VDD)
+    ramp = np.mod(time, 50e-9) / 50e-9
+    columns = {
+        "time": time,
+        "v(e_stim)": np.full_like(time, 1.0),
+        "v(e_ret)": 2.0 + current * 1e3,
+        "v(load_mid)": np.full_like(time, 2.0),
+        "v(xdut.x)": np.full_like(time, 1.9),
+        "v(xdut.p1)": 1.9 - 0.5 * ramp,
+        "v(xdut.p2)": 1.9 + 0.55 * ramp,
+        "v(xdut.n)": np.full_like(time, 1.3),
+        "v(xdut.steer)": step(time, *first, VDD) + step(time, *second, VDD),
+        "v(xdut.s1)": chopping,
+        "v(xdut.lss)": step(time, first[0] - 200e-9, first[1] + 200e-9, VDD),
+        "v(xdut.vb)": 1.2 + step(time, first[0] + 1e-6, first[0] + 1.1e-6, 0.012),
+        "v(xdut.vcas)": 2.0 - step(time, second[0] + 1e-6, second[0] + 1.1e-6, 0.007),
+        "i(vsupply)": -(np.abs(current) + 150e-6),
+        "i(vlogic)": np.full_like(time, -10e-6),
+    }
+    return columns
+
+
+def measure(tmp_path, **options):
+    path = write_table(tmp_path / "pulse.txt", pulse_columns(**options))
+    return pulse.figures(read_table(path, pulse.COLUMNS), VDD, 1000.0, 1.0, 20.0)
+
+
+def test_known_pulse(tmp_path):
+    print("measuring a clean 1.0 mA / 0.9 mA pulse")
+    result = measure(tmp_path, anodic_ma=0.9)
+    assert result["cathodic_ma"] == pytest.approx(1.0, abs=0.005)
+    assert result["anodic_ma"] == pytest.approx(0.9, abs=0.005)
+    assert result["cap_swing_v"] == pytest.approx(0.55 * 49 / 50, abs=0.002)
+    assert result["analog_overhead_ua"] == pytest.approx(160, abs=2)
+    assert result["overhead_ua"] == pytest.approx(180, abs=2)
+    assert result["vb_excursion_mv"] == pytest.approx(12, abs=0.5)
+    assert result["vcas_excursion_mv"] == pytest.approx(7, abs=0.5)
+
+
+def test_flatness_ignores_edges(tmp_path):
+    print("measuring flatness with only an edge spike")
+    result = measure(tmp_path)
+    assert result["flatness_pct"] < 0.5
+
+
+@pytest.mark.parametrize("cathodic_error, anodic_error", [(0.03, 0.07), (0.07, 0.03)])
+def test_flatness_takes_worst_phase(tmp_path, cathodic_error, anodic_error):
+    print(f"flatness with errors {cathodic_error} and {anodic_error}")
+    result = measure(tmp_path, cathodic_error=cathodic_error, anodic_error=anodic_error)
+    assert result["flatness_pct"] == pytest.approx(7.0, abs=0.1)
+
+
+def test_swapped_phases_fail(tmp_path):
+    print("anodic window first must fail")
+    with pytest.raises(MeasurementError):
+        measure(tmp_path, swap=True)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "absent.txt", pulse.COLUMNS)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = write_table(tmp_path / "pulse.txt", pulse_columns())
+    lines = path.read_text().split("\n")
+    lines[100] = "1.0e-7 garbage"
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasurementError):
+        read_table(path, pulse.COLUMNS)
+
+
+def test_missing_column_fails(tmp_path):
+    columns = pulse_columns()
+    del columns["v(xdut.s1)"]
+    path = write_table(tmp_path / "pulse.txt", columns)
+    with pytest.raises(MeasurementError):
+        read_table(path, pulse.COLUMNS)
