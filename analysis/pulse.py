@@ -12,11 +12,14 @@ COLUMNS = ["v(e_stim)", "v(e_ret)", "v(load_mid)", "v(xdut.x)", "v(xdut.p1)", "v
 EDGE_GUARD = 10e-9
 CLOCK_PERIOD = 100e-9
 SETTLE = 1e-6
+SHORTEST_PHASE = 1e-6
+LSB_MA = 3.922e-3
 
 
 def phase_windows(table, vdd):
     """The cathodic and the anodic window, each from the sink's steering edge to its release."""
-    windows = high_windows(table["time"], table["v(xdut.steer)"], vdd / 2)
+    every = high_windows(table["time"], table["v(xdut.steer)"], vdd / 2)
+    windows = [window for window in every if window[1] - window[0] >= SHORTEST_PHASE]
     if len(windows) != 2:
         raise MeasurementError(f"expected one cathodic and one anodic window of STEER, found {len(windows)}")
     kinds = []
@@ -25,7 +28,7 @@ def phase_windows(table, vdd):
         kinds.append("cathodic" if np.interp(middle, table["time"], table["v(xdut.lss)"]) > vdd / 2 else "anodic")
     if kinds != ["cathodic", "anodic"]:
         raise MeasurementError(f"the windows come as {kinds}, not cathodic then anodic")
-    return dict(zip(kinds, windows))
+    return dict(zip(kinds, windows)), len(every) - len(windows)
 
 
 def flatness(time, current, start, end, edges, setting):
@@ -41,8 +44,8 @@ def flatness(time, current, start, end, edges, setting):
 def figures(table, vdd, load_ohm, setting_ma, controller_ua):
     time = table["time"]
     load_current = (table["v(e_ret)"] - table["v(load_mid)"]) / load_ohm
-    windows = phase_windows(table, vdd)
-    result = {}
+    windows, glitches = phase_windows(table, vdd)
+    result = {"steer_glitches": float(glitches)}
 
     # mean current of each phase
     for kind, sign in (("cathodic", 1), ("anodic", -1)):
@@ -92,7 +95,7 @@ def main():
     parser.add_argument("table", nargs="?", help="wrdata table; default pulse.txt in $SIGNOFF_DIR")
     parser.add_argument("--vdd", type=float, default=None, help="supply in V; default $SIGNOFF_VDD")
     parser.add_argument("--load-ohm", type=float, default=1000.0)
-    parser.add_argument("--setting-ma", type=float, default=255 * 3.922e-3)
+    parser.add_argument("--code", type=int, default=None, help="DAC code; default $SIGNOFF_CODE, else 255")
     parser.add_argument("--controller-ua", type=float, default=20.0,
                         help="controller supply current, an estimate until its routed power is known")
     args = parser.parse_args()
@@ -100,8 +103,11 @@ def main():
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise MeasurementError("no supply voltage: give --vdd or set SIGNOFF_VDD")
-    print(f"reading {path}")
-    report(figures(read_table(path, COLUMNS), vdd, args.load_ohm, args.setting_ma, args.controller_ua))
+    code = args.code if args.code is not None else int(float(os.environ.get("SIGNOFF_CODE", "255")))
+    if not 0 < code < 256:
+        raise MeasurementError(f"code {code} is outside 1 to 255")
+    print(f"reading {path} for code {code}")
+    report(figures(read_table(path, COLUMNS), vdd, args.load_ohm, code * LSB_MA, args.controller_ua))
 
 
 if __name__ == "__main__":

@@ -2,16 +2,24 @@
 .include circuits/hfcs_driver.spice
 .include benches/driver_rig.spice
 
-* host code 255 through its source resistance
-vhost host_source 0 {vddl}
-rhost7 host_source host7 1k
-rhost6 host_source host6 1k
-rhost5 host_source host5 1k
-rhost4 host_source host4 1k
-rhost3 host_source host3 1k
-rhost2 host_source host2 1k
-rhost1 host_source host1 1k
-rhost0 host_source host0 1k
+* host code through its source resistance, full scale unless code is set
+.param code=255
+vhost7 host7_source 0 {vddl * (floor(code / 128) - 2 * floor(code / 256))}
+vhost6 host6_source 0 {vddl * (floor(code / 64) - 2 * floor(code / 128))}
+vhost5 host5_source 0 {vddl * (floor(code / 32) - 2 * floor(code / 64))}
+vhost4 host4_source 0 {vddl * (floor(code / 16) - 2 * floor(code / 32))}
+vhost3 host3_source 0 {vddl * (floor(code / 8) - 2 * floor(code / 16))}
+vhost2 host2_source 0 {vddl * (floor(code / 4) - 2 * floor(code / 8))}
+vhost1 host1_source 0 {vddl * (floor(code / 2) - 2 * floor(code / 4))}
+vhost0 host0_source 0 {vddl * (floor(code / 1) - 2 * floor(code / 2))}
+rhost7 host7_source host7 1k
+rhost6 host6_source host6 1k
+rhost5 host5_source host5 1k
+rhost4 host4_source host4 1k
+rhost3 host3_source host3 1k
+rhost2 host2_source host2 1k
+rhost1 host1_source host1 1k
+rhost0 host0_source host0 1k
 rtest test 0 1k
 
 * phases: discharge, 2 us armed in interphase, 10 us cathodic, 2 us interphase, 10 us anodic, discharge
@@ -20,6 +28,15 @@ vphase1 phase1_source 0 pwl(0 0 1.02u 0 1.0203u {vddl} 3.02u {vddl} 3.0203u 0 13
 vphase0 phase0_source 0 pwl(0 0 1.02u 0 1.0203u {vddl} 15.02u {vddl} 15.0203u 0)
 rphase1 phase1_source phase1 1k
 rphase0 phase0_source phase0 1k
+
+* review fixture: X and N pulled to a rail before each phase when force is 1
+.param force=0 force_high=0
+vforce force_source 0 {force_high * vdd}
+vforce_control force_control 0 pwl(0 0 2.5u 0 2.501u {force} 2.95u {force} 2.951u 0
++ 13.5u 0 13.501u {force} 14.95u {force} 14.951u 0)
+sforce_x force_source xdut.x force_control 0 force_switch
+sforce_n force_source xdut.n force_control 0 force_switch
+.model force_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 .save v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.lss)
 + v(xdut.vb) v(xdut.vcas) i(vsupply) i(vlogic) v(comply_err)

@@ -11,16 +11,17 @@ xshift_b4 VDD VDDL VSS CODE4 b4 level_shift
 xshift_b5 VDD VDDL VSS CODE5 b5 level_shift
 xshift_b6 VDD VDDL VSS CODE6 b6 level_shift
 xshift_b7 VDD VDDL VSS CODE7 b7 level_shift
-xshift_hs_stim VDD VDDL VSS HS_STIM hs_stim level_shift
-xshift_hs_ret VDD VDDL VSS HS_RET hs_ret level_shift
-xshift_ls_stim VDD VDDL VSS LS_STIM ls_stim level_shift
-xshift_ls_ret VDD VDDL VSS LS_RET ls_ret level_shift
-xshift_sl VDD VDDL VSS SL sl level_shift
-xshift_chop VDD VDDL VSS CHOP chop level_shift
-xshift_preset VDD VDDL VSS PRESET preset level_shift
+xshift_hs_stim VDD VDDL VSS HS_STIM hs_stim_shifted level_shift
+xshift_hs_ret VDD VDDL VSS HS_RET hs_ret_shifted level_shift
+xshift_ls_stim VDD VDDL VSS LS_STIM ls_stim_shifted level_shift
+xshift_ls_ret VDD VDDL VSS LS_RET ls_ret_shifted level_shift
+xshift_sl VDD VDDL VSS SL sl_shifted level_shift
+xshift_chop VDD VDDL VSS CHOP chop_shifted level_shift
+xshift_preset VDD VDDL VSS PRESET preset_shifted level_shift
 
 * phase generator
-xphase VDD VDDL VSS CLK hs_stim hs_ret ls_stim ls_ret sl chop preset
+xphase VDD VDDL VSS CLK hs_stim_shifted hs_ret_shifted ls_stim_shifted ls_ret_shifted sl_shifted
++ chop_shifted preset_shifted
 + hss_b hsr_b lss lss_b lsr lsr_b slg slg_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b steer den stb phase_gen
 
 * switch bridge and blocking capacitors

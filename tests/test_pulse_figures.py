@@ -12,7 +12,7 @@ CATHODIC = (1e-6, 11e-6)
 ANODIC = (13e-6, 23e-6)
 
 
-def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_error=0.0, swap=False):
+def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_error=0.0, swap=False, glitch=False):
     time = np.arange(0, 25e-6, 1e-9)
     first, second = (ANODIC, CATHODIC) if swap else (CATHODIC, ANODIC)
     current = step(time, *first, cathodic_ma * 1e-3) - step(time, *second, anodic_ma * 1e-3)
@@ -34,7 +34,7 @@ def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_err
         "v(xdut.p1)": 1.9 - 0.5 * ramp,
         "v(xdut.p2)": 1.9 + 0.55 * ramp,
         "v(xdut.n)": np.full_like(time, 1.3),
-        "v(xdut.steer)": step(time, *first, VDD) + step(time, *second, VDD),
+        "v(xdut.steer)": step(time, *first, VDD) + step(time, *second, VDD) + step(time, 50e-9, 100e-9, VDD * glitch),
         "v(xdut.s1)": chopping,
         "v(xdut.lss)": step(time, first[0] - 200e-9, first[1] + 200e-9, VDD),
         "v(xdut.vb)": 1.2 + step(time, first[0] + 1e-6, first[0] + 1.1e-6, 0.012),
@@ -60,6 +60,13 @@ def test_known_pulse(tmp_path):
     assert result["overhead_ua"] == pytest.approx(180, abs=2)
     assert result["vb_excursion_mv"] == pytest.approx(12, abs=0.5)
     assert result["vcas_excursion_mv"] == pytest.approx(7, abs=0.5)
+
+
+def test_short_steer_pulse_is_counted_not_measured(tmp_path):
+    print("a 50 ns STEER pulse before the pulse")
+    result = measure(tmp_path, anodic_ma=0.9, glitch=True)
+    assert result["steer_glitches"] == 1
+    assert result["anodic_ma"] == pytest.approx(0.9, abs=0.005)
 
 
 def test_flatness_ignores_edges(tmp_path):

@@ -1,0 +1,97 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix.
+Where a figure is quoted, the run that gave it is named.
+
+Controller in the simulator
+---------------------------
+
+Double clock edges in Icarus
+   The controller counted two cycles for every clock period. The input bridge had
+   separate low and high thresholds, and Icarus reads the 0 to x and x to 1 steps
+   through the unknown band as two posedges. Both thresholds of ``logic_in`` are now
+   VDDL/2. Seen with a 4-bit counter in a d_cosim deck, which also showed that vector
+   bits reach the node list most significant first.
+
+Transient step capped at the print step
+   A 0.6 us slice of the test-mode bench took 40 s, because ngspice caps the
+   largest step at the print step and the decks asked for 0.1 ns. The whole-driver
+   decks now ask for 1 ns and let breakpoints and the truncation error set the
+   step near edges (hand run of the test_open deck at tt, 1.2 us in 28 s).
+
+Reference and sink
+------------------
+
+VCAS collapse at enable
+   Enabling 255 units into the dump charged every cascode gate from a 4 uA branch,
+   and VCAS fell to 0.2 V, which pushed VB up by 0.26 V. VCAS now carries 40 pF of
+   MIM.
+
+VB kick at enable
+   The mirror units leaving triode released their gate charge onto VB, which moved
+   by 156 mV and settled with a 580 ns time constant. Dummy gate capacitors that
+   invert with each bit's select line take most of that charge back. What remains
+   (7 mV at ss_cold, 17 mV at ff_hot after 200 ns, block run of the enable deck)
+   fades with about 550 ns, so you must arm the DAC by asking for interphase at
+   least 1.5 us before the first active phase. The pulse bench does so.
+
+VTH spread over corners
+   A single long-channel diode for the VCAS branch gave VTH from 0.69 to 0.88 V over
+   the corners. VCAS is now built from a replica diode over a poly foot resistor,
+   whose corner trends cancel, and VTH comes from a wide follower with a poly
+   shift. The spread is 13 mV (dnl bench at tt, ss_cold and ff_hot).
+
+Bridge and comparator
+---------------------
+
+Transmission gates too weak at mid-rail
+   Plain transmission gates with the NMOS body at VSS measured about 165 Ohm for
+   100/100 um at ss_cold with the switched node at mid-rail, so 60 Ohm would have
+   needed 4 pF of switched gate. Each S1 to S4 NMOS now sits in its own p-well in
+   deep n-well, tied to its lower node (N, P1 or P2), and each PMOS n-well is tied
+   to its higher node. This holds while P1 and P2 stay at or above N and X at or
+   above P1 and P2, which the chopping keeps.
+
+S1 worst point above X
+   The worst resistance of S1 falls at N near 2.1 V. The first cut read 86.6 Ohm at
+   ss_cold there. The PMOS was widened from 12 to 20 fingers (52.5 Ohm, hfcs_bridge
+   bench at ss_cold).
+
+Comparator kickback
+   With 2 um by 1 um input devices one decision moved N by 15.1 mV at ff_hot.
+   Inputs of 1 um by 1 um bring it to 7.5 mV (comply_comp bench at ff_hot).
+
+Phase generator and shifters
+----------------------------
+
+Device units
+   The kit's model files set ``.option scale=1.0u``, so every w and l in the
+   circuits is a plain number in microns. A size written with a ``u`` suffix
+   shrinks the device a million times.
+
+Watchdog not fired at power-up
+   At ss_cold the watchdog's gate-oxide timing capacitor did not couple its node up
+   with VDD, so the block came up in the inputs' state instead of discharge. A MIM
+   capacitor from the timing node to VDD fixed it.
+
+Non-overlap too long at ss_cold
+   The interlock first gave 1.14 ns at ss_cold. Putting the late-arriving inputs at
+   the top of the interlock gate's stack and widening it brought it to 0.97 ns,
+   still over the 0.9 ns limit (phase_gen bench at ss_cold). The remaining skew is
+   between Sk and Sk_B, which the interlock senses. It stays open.
+
+Strobe timing
+   The strobe was 6.4 ns wide at ss_cold and led the gates by only 0.47 ns at
+   ff_hot. Shorter delay inverters and four-stage clock and mode chains give
+   4.3 ns and 0.57 ns (phase_gen bench at ss_cold and ff_hot).
+
+Top level
+---------
+
+Shifter outputs shorted to their inputs
+   The first top level named the shifted control nets ``hs_stim`` and so on, the
+   same words as its ports ``HS_STIM`` in another case. SPICE node names ignore
+   case, so every control shifter drove its own input and the controls sat near
+   0.63 V. No pulse was delivered (clock_loss bench at tt read a 0 V electrode gap
+   before the loss). The shifted nets now end in ``_shifted``.
