@@ -22,25 +22,25 @@ rhost1 host1_source host1 1k
 rhost0 host0_source host0 1k
 rtest test 0 1k
 
-* phases: discharge, 2 us armed in interphase, 10 us cathodic, 2 us interphase, 10 us anodic, discharge
+* phases: discharge, 1.5 us armed in interphase, 10 us cathodic, 2 us interphase, 10 us anodic, discharge
 * The host arms the DAC in interphase first, because VB takes about 1.5 us to settle after the enable.
-vphase1 phase1_source 0 pwl(0 0 1.02u 0 1.0203u {vddl} 3.02u {vddl} 3.0203u 0 13.02u 0 13.0203u {vddl} 25.02u {vddl} 25.0203u 0)
-vphase0 phase0_source 0 pwl(0 0 1.02u 0 1.0203u {vddl} 15.02u {vddl} 15.0203u 0)
+vphase1 phase1_source 0 pwl(0 0 0.52u 0 0.5203u {vddl} 2.02u {vddl} 2.0203u 0 12.02u 0 12.0203u {vddl} 24.02u {vddl} 24.0203u 0)
+vphase0 phase0_source 0 pwl(0 0 0.52u 0 0.5203u {vddl} 14.02u {vddl} 14.0203u 0)
 rphase1 phase1_source phase1 1k
 rphase0 phase0_source phase0 1k
 
 * review fixture: X and N pulled to a rail before each phase when force is 1
 .param force=0 force_high=0
 vforce force_source 0 {force_high * vdd}
-vforce_control force_control 0 pwl(0 0 2.5u 0 2.501u {force} 2.95u {force} 2.951u 0
-+ 13.5u 0 13.501u {force} 14.95u {force} 14.951u 0)
+vforce_control force_control 0 pwl(0 0 1.5u 0 1.501u {force} 1.95u {force} 1.951u 0
++ 12.5u 0 12.501u {force} 13.95u {force} 13.951u 0)
 sforce_x force_source xdut.x force_control 0 force_switch
 sforce_n force_source xdut.n force_control 0 force_switch
 .model force_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 .save v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.lss)
 + v(xdut.vb) v(xdut.vcas) i(vsupply) i(vlogic) v(comply_err)
-.tran 1n 29u
+.tran 1n 24.8u
 .control
 set wr_singlescale
 set wr_vecnames

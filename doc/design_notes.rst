@@ -95,3 +95,29 @@ Shifter outputs shorted to their inputs
    case, so every control shifter drove its own input and the controls sat near
    0.63 V. No pulse was delivered (clock_loss bench at tt read a 0 V electrode gap
    before the loss). The shifted nets now end in ``_shifted``.
+
+Load current slow at the first edge of a phase
+   The first cut misses load_flatness by its first edge alone. At the start of a
+   phase X, the pin, P1, P2 and N start at the electrode's idle voltage and must
+   fall by about 1.05 V before the load carries its current. The capacitance
+   that moves is about 6 pF against the 4 pF budget, and the gate feedthrough of
+   the first chopping edge lifts X and N by about 0.2 V, which delays the start by
+   about 2 ns. The load current is 18% low 10 ns after the first edge and within
+   10% after 16 ns (``make pulse`` at tt). Away from a phase's first edge every
+   sample outside 10 ns of a chopping edge is within the limit. The fix belongs to
+   the next issue: less junction area on X and N, the p-well junctions counted, and
+   a pre-set level closer to the operating point. The row stays pending.
+
+Pulse bench run time
+   The pulse bench takes about 18 minutes at tt against a 6 minute budget. The
+   circuit has about 4,100 equations, an iteration costs about 1.9 ms, and the
+   chopping needs about 280 accepted steps a clock period (4.5 us slice of the
+   clock_loss deck at tt, 12,478 accepted and 3,827 rejected points).
+
+STEER pulse before reset
+   At power-up the retiming flops of phase_gen start in any state, and the first
+   clock edge clears the watchdog before the first falling edge has clocked the
+   controller's reset state in. STEER was high for 50 ns before reset in the pulse
+   bench at tt. No code bit is selected then, so no current flows, but the pulse
+   script counts such pulses (steer_glitches) and measures only windows of 1 us or
+   more.
