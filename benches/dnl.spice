@@ -22,15 +22,16 @@ RDEN DENDRIVE DEN 1k
 VSTEER STEERDRIVE 0 {vdd}
 RSTEER STEERDRIVE STEER 1k
 
-* Code steps 0, 1, 127, 128, 255 at 2 us each
-VB0 B0DRIVE 0 PWL(0 0 2u 0 2.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
-VB1 B1DRIVE 0 PWL(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
-VB2 B2DRIVE 0 PWL(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
-VB3 B3DRIVE 0 PWL(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
-VB4 B4DRIVE 0 PWL(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
-VB5 B5DRIVE 0 PWL(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
-VB6 B6DRIVE 0 PWL(0 0 4u 0 4.001u {vdd} 6u {vdd} 6.001u 0 8u 0 8.001u {vdd})
-VB7 B7DRIVE 0 PWL(0 0 6u 0 6.001u {vdd})
+* Code steps 0, 1, 127, 128, 255 at 6 us each
+* Each plateau is long because VB settles with about 550 ns after a large code change.
+VB0 B0DRIVE 0 PWL(0 0 6u 0 6.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
+VB1 B1DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
+VB2 B2DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
+VB3 B3DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
+VB4 B4DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
+VB5 B5DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
+VB6 B6DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
+VB7 B7DRIVE 0 PWL(0 0 18u 0 18.001u {vdd})
 RB0 B0DRIVE B0 1k
 RB1 B1DRIVE B1 1k
 RB2 B2DRIVE B2 1k
@@ -42,17 +43,17 @@ RB7 B7DRIVE B7 1k
 
 .control
 save vmeter#branch vb vcas vth
-tran 2n 10u
+tran 2n 30u
 
-* Average the last 400 ns of each plateau
-meas tran meter0 avg vmeter#branch from=1.6u to=2u
-meas tran meter1 avg vmeter#branch from=3.6u to=4u
-meas tran meter127 avg vmeter#branch from=5.6u to=6u
-meas tran meter128 avg vmeter#branch from=7.6u to=8u
-meas tran meter255 avg vmeter#branch from=9.6u to=10u
-meas tran vbend avg v(vb) from=9.6u to=10u
-meas tran vcasend avg v(vcas) from=9.6u to=10u
-meas tran vthend avg v(vth) from=9.6u to=10u
+* Average the last microsecond of each plateau
+meas tran meter0 avg vmeter#branch from=5u to=6u
+meas tran meter1 avg vmeter#branch from=11u to=12u
+meas tran meter127 avg vmeter#branch from=17u to=18u
+meas tran meter128 avg vmeter#branch from=23u to=24u
+meas tran meter255 avg vmeter#branch from=29u to=30u
+meas tran vbend avg v(vb) from=29u to=30u
+meas tran vcasend avg v(vcas) from=29u to=30u
+meas tran vthend avg v(vth) from=29u to=30u
 
 * Report the figures
 let lsb = (meter0 - meter255)/255

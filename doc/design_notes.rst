@@ -42,6 +42,14 @@ VTH spread over corners
    whose corner trends cancel, and VTH comes from a wide follower with a poly
    shift. The spread is 13 mV (dnl bench at tt, ss_cold and ff_hot).
 
+Carry DNL read the bias settling
+   The first dnl bench held each code for 2 us. At ff_hot the step from code 127
+   to 128 left VB still moving at the end of the plateau, and the carry DNL read
+   +0.61 LSB without mismatch and up to +0.81 LSB over 30 samples (first full
+   sign-off run). The bias residue decays with about 550 ns, so the plateaus are
+   now 6 us and the last microsecond is averaged. The same corner then reads
+   +0.02 LSB (``signoff sim`` of the dnl bench at ff_hot without mismatch).
+
 Bridge and comparator
 ---------------------
 
