@@ -42,6 +42,56 @@ vddl_loss (ns)     682.9   1063.8   356.0   at most 2000
 The two cases give the same times because without VDDL the clock input buffer of
 phase_gen passes no edge, so both start the watchdog at the same last edge.
 
-REVIEW_PRESET
+Phase start from a forced level (R2)
+------------------------------------
 
-REVIEW_DUTY
+``make review-preset``, the pulse bench at tt with X and N pulled through 100 Ohm to
+ground, then to VDD, in the 450 ns before each pre-set. X and N read 0.000 V and
+3.600 V at the end of the forcing, so the fixture acts.
+
+==============  ========  ========  =============
+Figure          ground    VDD       Limit
+==============  ========  ========  =============
+cathodic_ma     1.0034    1.0034    0.95 to 1.05
+anodic_ma       1.0037    1.0037    0.95 to 1.05
+cap_swing_v     0.509     0.509     at most 0.6
+flatness_pct    17.94     17.66     at most 10
+==============  ========  ========  =============
+
+The pre-set removes the starting level from every figure but flatness, which moves
+by 0.3 points. Flatness misses in both runs, as it does unforced, from the slow
+first edge of each phase (see the design notes).
+
+Bench clock at 49% and 51% duty (R4)
+------------------------------------
+
+``make review-duty``, the pulse bench at ff_hot, where the blocking capacitors are
+smallest (88.4 pF).
+
+==============  =========  =========  =========  ============
+Figure          50%        49%        51%        Limit
+==============  =========  =========  =========  ============
+cap_swing_v     0.581      0.588      0.592      at most 0.6
+cathodic_ma     1.0112     1.0112     1.0112     0.95 to 1.05
+==============  =========  =========  =========  ============
+
+The 50% column is the pulse bench at ff_hot in the same session
+(``signoff sim`` of pulse at ss_cold and ff_hot). A 1% duty error moves the
+swing by about 10 mV, and the largest swing keeps 8 mV of margin.
+
+Overhead at the lowest code (second review, case 1)
+---------------------------------------------------
+
+``make review-low-code``, the pulse bench at tt with code 1. The same condition is
+the row overhead_low_code.
+
+=====================  ========  ===========
+Figure                 code 1    Limit
+=====================  ========  ===========
+cathodic_ma            0.00394   (1 LSB)
+analog_overhead_ua     127.9
+overhead_ua            147.9     at most 200
+=====================  ========  ===========
+
+Unselected bits draw nothing, so the overhead at code 1 is within 8 uA of the
+overhead at full scale.
