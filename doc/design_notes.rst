@@ -110,17 +110,25 @@ Load current slow at the first edge of a phase
    fall by about 1.05 V before the load carries its current. The capacitance
    that moves is about 6 pF against the 4 pF budget, and the gate feedthrough of
    the first chopping edge lifts X and N by about 0.2 V, which delays the start by
-   about 2 ns. The load current is 18% low 10 ns after the first edge and within
-   10% after 16 ns (``make pulse`` at tt). Away from a phase's first edge every
-   sample outside 10 ns of a chopping edge is within the limit. The fix belongs to
-   the next issue: less junction area on X and N, the p-well junctions counted, and
-   a pre-set level closer to the operating point. The row stays pending.
+   about 2 ns. The load current is 18% low 10 ns after the first edge at tt. With
+   the first 20 ns of each phase left out instead of 10 ns, the worst error is
+   6.3% at tt, 7.1% at ss_cold and 6.1% at ff_hot, and with 50 ns left out it is
+   3.7%, 3.3% and 4.8% (the pulse tables of ``make review-preset`` at tt and of
+   the pulse bench at ss_cold and ff_hot, measured again with the longer start
+   guard). The fix belongs to the next round of the design: less junction area
+   on X and N, the p-well junctions counted, and a pre-set level closer to the
+   operating point. The row stays pending.
 
 Pulse bench run time
-   The pulse bench takes about 18 minutes at tt against a 6 minute budget. The
-   circuit has about 4,100 equations, an iteration costs about 1.9 ms, and the
-   chopping needs about 280 accepted steps a clock period (4.5 us slice of the
-   clock_loss deck at tt, 12,478 accepted and 3,827 rejected points).
+   The pulse bench first took about 18 minutes at tt against a 6 minute budget,
+   and the first full sign-off run lost every pulse run to its 20 minute time-out
+   while the other benches shared the cores. The circuit has about 4,100
+   equations, an iteration costs about 1.9 ms, and the chopping needs about 280
+   accepted steps a clock period (4.5 us slice of the clock_loss deck at tt,
+   12,478 accepted and 3,827 rejected points). A relative tolerance of 3e-3 in
+   the whole-driver rig cut a 2.5 us slice from 78 s to 59 s, and the timeline
+   was shortened to 24.8 us. The bench now takes 644 s at tt in CI, still over
+   the budget, and its time-out is 90 minutes.
 
 STEER pulse before reset
    At power-up the retiming flops of phase_gen start in any state, and the first

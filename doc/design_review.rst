@@ -110,6 +110,6 @@ results table of the README, each with the run that made it.
      - overhead_ua left out the controller's supply current, since the controller
        runs as RTL.
      - serious
-     - overhead_ua adds the plan's 20 uA controller budget as a stated estimate
+     - overhead_ua adds the 20 uA controller budget as a stated estimate
        until the routed controller's power is known.
      - pulse bench controller_estimate_ua; the routed power is pending

@@ -23,7 +23,28 @@ The analog blocks run from VDD (3.0 to 5.5 V) on 5 V devices of the PDK. A small
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (first cut, every analog block as transistors, the controller RTL in Icarus). No block is drawn yet, so nothing is from an extracted layout, and the model is not built yet. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 29e6de6, whose circuits and benches are those of this release.
+
+| Row | Limit | tt | ss_cold | ff_hot | State |
+|---|---|---|---|---|---|
+| function_typical, function_corners (anodic_ma) | 0.95 to 1.05 mA | 1.004 | 1.002 | 1.013 | met |
+| fullscale (cathodic_ma) | 0.95 to 1.05 mA | 1.003 | 1.002 | 1.011 | met |
+| dnl_carry, range of 30 samples | -0.5 to 0.5 LSB | -0.197 to 0.262 | -0.232 to 0.294 | -0.156 to 0.240 | met |
+| cap_swing | at most 0.6 V | 0.509 | 0.454 | 0.581 | met on the schematic, extraction pending |
+| load_flatness | at most 10% | 17.9 | 22.2 | 16.7 | missed, pending |
+| drift | -50 to 50 mV | | | | model not built, pending |
+| test_open (flag_cycles) | at most 10 cycles | 6 | 6 | 6 | met |
+| test_nominal at 3.0 V (false_flags) | 0 | 0 | 0 | 0 | met |
+| overhead | at most 200 uA | 140.4 | | | met (includes a 20 uA controller estimate) |
+| fullscale_2v7 (stretch) | 0.95 to 1.05 mA | 1.001 | 1.001 | 1.002 | printed, gates nothing |
+| model_agreement | at most 2% | | | | model not built, pending |
+| logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, routed with no negative slack | | | | not built, pending |
+| overhead_low_code (own row, code 1) | at most 200 uA | 147.9 | | | met |
+| nonoverlap_min, nonoverlap_max (own rows) | 0.3 to 0.9 ns | 0.683 to 0.714 | 0.817 to 0.973 | 0.311 to 0.542 | maximum missed at ss_cold, pending |
+| clock_loss_discharge, vddl_loss_discharge (own rows) | at most 2000 ns | 683 | 1064 | 356 | met |
+| shifter_crossing (own row, ss, -20 C, 5.5 V over 1.60 V) | toggles | | toggles | | met |
+
+The other own rows (switch resistance, comparator offset and kickback, shifter delays, phase windows, watchdog) are met at every corner in the same CI run. The review runs are in `doc/review_runs.rst`.
 
 ## Sign-off
 
@@ -82,7 +103,18 @@ The whole-driver benches run the controller RTL (`rtl/drv_ctrl.sv`) inside ngspi
 
 The design review's runs are make targets (`review-preset`, `review-duty`, `review-low-code`, `review-phase`, `review-loss`). Their results, failures too, are in `doc/review_runs.rst`. The review itself is in `doc/design_review.rst`, and the failures met while building are in `doc/design_notes.rst`.
 
-RUN_TIMES
+Run times at tt, each a single ngspice run on one thread in the same CI run with the other benches sharing the 8 cores, are below. The pulse bench is over its 6 minute budget (see `doc/design_notes.rst`).
+
+| Bench | Run time at tt |
+|---|---|
+| pulse | 644 s |
+| test_open, test_nominal | 123 s, 140 s |
+| clock_loss, vddl_loss | 171 s, 178 s |
+| dnl, one mismatch sample | 16 s |
+| comply_comp | 38 s |
+| phase_gen, hfcs_bridge, level_shift | 10 s, 4 s, 2 s |
+
+That CI run took 1562 s (26 minutes) on 8 cores, within the 30 minute aim. It ended with `SIGNOFF OPEN`: every row that failed is in `signoff/pending`, function_typical is met, and the planted fault (bit 7 given 127 units, `tests/faults/msb_short_unit.patch`) fails dnl_carry as it must.
 
 ## Layout of the repository
 
