@@ -48,6 +48,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 # design review runs, each recorded in doc/review_runs.rst
+# signoff sim runs every row of a bench, so the pulse targets also run its 2.7 V and code 1 rows.
 review-preset: all
 	signoff sim $(CONFIG) pulse --corner $(CORNER) --at force=1 --at force_high=0 --out build/review/preset_low
 	signoff sim $(CONFIG) pulse --corner $(CORNER) --at force=1 --at force_high=1 --out build/review/preset_high

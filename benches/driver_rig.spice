@@ -22,6 +22,30 @@ rclock clock_source clk 100
 vreset reset_source 0 pwl(0 0 200n 0 200.3n {vddl})
 rreset reset_source rst_n 1k
 
+* host code through its source resistance, full scale unless code is set
+.param code=255
+vhost7 host7_source 0 {vddl * (floor(code / 128) - 2 * floor(code / 256))}
+vhost6 host6_source 0 {vddl * (floor(code / 64) - 2 * floor(code / 128))}
+vhost5 host5_source 0 {vddl * (floor(code / 32) - 2 * floor(code / 64))}
+vhost4 host4_source 0 {vddl * (floor(code / 16) - 2 * floor(code / 32))}
+vhost3 host3_source 0 {vddl * (floor(code / 8) - 2 * floor(code / 16))}
+vhost2 host2_source 0 {vddl * (floor(code / 4) - 2 * floor(code / 8))}
+vhost1 host1_source 0 {vddl * (floor(code / 2) - 2 * floor(code / 4))}
+vhost0 host0_source 0 {vddl * (floor(code / 1) - 2 * floor(code / 2))}
+rhost7 host7_source host7 1k
+rhost6 host6_source host6 1k
+rhost5 host5_source host5 1k
+rhost4 host4_source host4 1k
+rhost3 host3_source host3 1k
+rhost2 host2_source host2 1k
+rhost1 host1_source host1 1k
+rhost0 host0_source host0 1k
+
+* test request, none unless test_at falls inside the run
+.param test_at=1
+vtest test_source 0 pwl(0 0 {test_at} 0 {test_at + 0.3n} {vddl})
+rtest test_source test 1k
+
 * driver under test
 xdut vdd vddl 0 iref clk e_stim e_ret code0 code1 code2 code3 code4 code5 code6 code7
 + hs_stim hs_ret ls_stim ls_ret sl chop preset comp_low hfcs_driver

@@ -2,26 +2,6 @@
 .include circuits/hfcs_driver.spice
 .include benches/driver_rig.spice
 
-* host code through its source resistance, full scale unless code is set
-.param code=255
-vhost7 host7_source 0 {vddl * (floor(code / 128) - 2 * floor(code / 256))}
-vhost6 host6_source 0 {vddl * (floor(code / 64) - 2 * floor(code / 128))}
-vhost5 host5_source 0 {vddl * (floor(code / 32) - 2 * floor(code / 64))}
-vhost4 host4_source 0 {vddl * (floor(code / 16) - 2 * floor(code / 32))}
-vhost3 host3_source 0 {vddl * (floor(code / 8) - 2 * floor(code / 16))}
-vhost2 host2_source 0 {vddl * (floor(code / 4) - 2 * floor(code / 8))}
-vhost1 host1_source 0 {vddl * (floor(code / 2) - 2 * floor(code / 4))}
-vhost0 host0_source 0 {vddl * (floor(code / 1) - 2 * floor(code / 2))}
-rhost7 host7_source host7 1k
-rhost6 host6_source host6 1k
-rhost5 host5_source host5 1k
-rhost4 host4_source host4 1k
-rhost3 host3_source host3 1k
-rhost2 host2_source host2 1k
-rhost1 host1_source host1 1k
-rhost0 host0_source host0 1k
-rtest test 0 1k
-
 * phases: discharge, 1.5 us armed in interphase, 10 us cathodic, 2 us interphase, 10 us anodic, discharge
 * The host arms the DAC in interphase first, because VB takes about 1.5 us to settle after the enable.
 vphase1 phase1_source 0 pwl(0 0 0.52u 0 0.5203u {vddl} 2.02u {vddl} 2.0203u 0 12.02u 0 12.0203u {vddl} 24.02u {vddl} 24.0203u 0)

@@ -25,20 +25,21 @@ Reference and sink
 
 VCAS collapse at enable
    Enabling 255 units into the dump charged every cascode gate from a 4 uA branch,
-   and VCAS fell to 0.2 V, which pushed VB up by 0.26 V. VCAS now carries 40 pF of
-   MIM.
+   and VCAS fell to 0.2 V, which pushed VB up by 0.26 V (hand run at tt of an
+   enable deck on ref_mirror and dac_sink, kept outside the project). VCAS now
+   carries 40 pF of MIM.
 
 VB kick at enable
    The mirror units leaving triode released their gate charge onto VB, which moved
-   by 156 mV and settled with a 580 ns time constant. Dummy gate capacitors that
+   by 156 mV and settled with a 580 ns time constant (the same hand run). Dummy gate capacitors that
    invert with each bit's select line take most of that charge back. What remains
-   (7 mV at ss_cold, 17 mV at ff_hot after 200 ns, block run of the enable deck)
+   (7 mV at ss_cold, 17 mV at ff_hot after 200 ns, the enable deck at those corners)
    fades with about 550 ns, so you must arm the DAC by asking for interphase at
    least 1.5 us before the first active phase. The pulse bench does so.
 
 VTH spread over corners
    A single long-channel diode for the VCAS branch gave VTH from 0.69 to 0.88 V over
-   the corners. VCAS is now built from a replica diode over a poly foot resistor,
+   the corners (hand runs of the dnl bench at tt, ss_cold and ff_hot). VCAS is now built from a replica diode over a poly foot resistor,
    whose corner trends cancel, and VTH comes from a wide follower with a poly
    shift. The spread is 13 mV (dnl bench at tt, ss_cold and ff_hot).
 
@@ -55,7 +56,8 @@ Bridge and comparator
 
 Transmission gates too weak at mid-rail
    Plain transmission gates with the NMOS body at VSS measured about 165 Ohm for
-   100/100 um at ss_cold with the switched node at mid-rail, so 60 Ohm would have
+   100/100 um at ss_cold with the switched node at mid-rail (hand run of the
+   hfcs_bridge bench on the first cut), so 60 Ohm would have
    needed 4 pF of switched gate. Each S1 to S4 NMOS now sits in its own p-well in
    deep n-well, tied to its lower node (N, P1 or P2), and each PMOS n-well is tied
    to its higher node. This holds while P1 and P2 stay at or above N and X at or
@@ -63,11 +65,12 @@ Transmission gates too weak at mid-rail
 
 S1 worst point above X
    The worst resistance of S1 falls at N near 2.1 V. The first cut read 86.6 Ohm at
-   ss_cold there. The PMOS was widened from 12 to 20 fingers (52.5 Ohm, hfcs_bridge
+   ss_cold there (hfcs_bridge bench at ss_cold). The PMOS was widened from 12 to 20 fingers (52.5 Ohm, hfcs_bridge
    bench at ss_cold).
 
 Comparator kickback
-   With 2 um by 1 um input devices one decision moved N by 15.1 mV at ff_hot.
+   With 2 um by 1 um input devices one decision moved N by 15.1 mV at ff_hot
+   (comply_comp bench at ff_hot on the first sizes).
    Inputs of 1 um by 1 um bring it to 7.5 mV (comply_comp bench at ff_hot).
 
 Phase generator and shifters

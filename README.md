@@ -23,7 +23,7 @@ The analog blocks run from VDD (3.0 to 5.5 V) on 5 V devices of the PDK. A small
 
 ## Results
 
-Every figure below is from the schematic (first cut, every analog block as transistors, the controller RTL in Icarus). No block is drawn yet, so nothing is from an extracted layout, and the model is not built yet. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 29e6de6, whose circuits and benches are those of this release.
+Every figure below is from the schematic (first cut, every analog block as transistors, the controller RTL in Icarus). No block is drawn yet, so nothing is from an extracted layout, and the model is not built yet. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 29e6de6, whose circuits are those of this release. The whole-driver benches were regrouped since (the host inputs moved into the shared rig), and `signoff sim` of pulse, test_open, test_nominal and clock_loss at tt gave the same figures again.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
