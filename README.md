@@ -23,7 +23,7 @@ The analog blocks run from VDD (3.0 to 5.5 V) on 5 V devices of the PDK. A small
 
 ## Results
 
-Every figure below is from the schematic (first cut, every analog block as transistors, the controller RTL in Icarus). No block is drawn yet, so nothing is from an extracted layout, and the model is not built yet. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 29e6de6, whose circuits are those of this release. The whole-driver benches were regrouped since (the host inputs moved into the shared rig), and `signoff sim` of pulse, test_open, test_nominal and clock_loss at tt gave the same figures again.
+Every figure below is from the schematic (first cut, every analog block as transistors, the controller RTL in Icarus). No block is drawn yet, so nothing is from an extracted layout, and the model is not built yet. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 915e66e, whose circuits and benches are those of this release.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ The whole-driver benches run the controller RTL (`rtl/drv_ctrl.sv`) inside ngspi
 
 The design review's runs are make targets (`review-preset`, `review-duty`, `review-low-code`, `review-phase`, `review-loss`). Their results, failures too, are in `doc/review_runs.rst`. The review itself is in `doc/design_review.rst`, and the failures met while building are in `doc/design_notes.rst`.
 
-Run times at tt, each a single ngspice run on one thread in the same CI run with the other benches sharing the 8 cores, are below. The pulse bench is over its 6 minute budget (see `doc/design_notes.rst`).
+Run times at tt, each a single ngspice run on one thread in the CI run of commit 29e6de6 (the same circuits, the host inputs then wired in each deck) with the other benches sharing the 8 cores, are below. The pulse bench is over its 6 minute budget (see `doc/design_notes.rst`).
 
 | Bench | Run time at tt |
 |---|---|
@@ -114,7 +114,7 @@ Run times at tt, each a single ngspice run on one thread in the same CI run with
 | comply_comp | 38 s |
 | phase_gen, hfcs_bridge, level_shift | 10 s, 4 s, 2 s |
 
-That CI run took 1562 s (26 minutes) on 8 cores, within the 30 minute aim. It ended with `SIGNOFF OPEN`: every row that failed is in `signoff/pending`, function_typical is met, and the planted fault (bit 7 given 127 units, `tests/faults/msb_short_unit.patch`) fails dnl_carry as it must.
+That CI run took 1590 s (27 minutes) on 8 cores, within the 30 minute aim. It ended with `SIGNOFF OPEN`: every row that failed is in `signoff/pending`, function_typical is met, and the planted fault (bit 7 given 127 units, `tests/faults/msb_short_unit.patch`) fails dnl_carry as it must.
 
 ## Layout of the repository
 
