@@ -114,7 +114,7 @@ Run times at tt, each a single ngspice run on one thread in the CI run of commit
 | comply_comp | 38 s |
 | phase_gen, hfcs_bridge, level_shift | 10 s, 4 s, 2 s |
 
-That CI run took 1590 s (27 minutes) on 8 cores, within the 30 minute aim. It ended with `SIGNOFF OPEN`: every row that failed is in `signoff/pending`, function_typical is met, and the planted fault (bit 7 given 127 units, `tests/faults/msb_short_unit.patch`) fails dnl_carry as it must.
+The CI run of commit 915e66e took 1590 s (27 minutes) on 8 cores, within the 30 minute aim. It ended with `SIGNOFF OPEN`: every row that failed is in `signoff/pending`, function_typical is met, and the planted fault (bit 7 given 127 units, `tests/faults/msb_short_unit.patch`) fails dnl_carry as it must.
 
 ## Layout of the repository
 
