@@ -12,7 +12,7 @@ Vlow low_source 0 0
 Rlow low_source low 1k
 
 * High side, 1.05 mA out of E_STIM
-Xhigh vdd 0 hs_stim hs_ret hs_x hs_n hs_p1 hs_p2 low high low high low high low high low high low high low high low high hfcs_bridge
+Xhigh vdd 0 hs_stim hs_ret hs_x hs_n hs_p1 hs_p2 low high low high low high low high low high low high low high low high high hfcs_bridge
 Ihigh hs_stim 0 1.05m
 Rhigh_shunt hs_stim 0 10meg
 Rhigh_ret hs_ret vdd 100meg
@@ -20,7 +20,7 @@ Rhigh_x hs_x 0 100meg
 Rhigh_n hs_n 0 100meg
 
 * Low side, 1.05 mA from E_STIM into X held by Vlow_x
-Xlow vdd 0 ls_stim ls_ret ls_x ls_n ls_p1 ls_p2 high high high low low high low high low high low high low high low high hfcs_bridge
+Xlow vdd 0 ls_stim ls_ret ls_x ls_n ls_p1 ls_p2 high high high low low high low high low high low high low high low high high hfcs_bridge
 Ilow vdd ls_stim 1.05m
 Rlow_shunt vdd ls_stim 10meg
 Vlow_x ls_x 0 {vdd-1.15}
@@ -28,7 +28,7 @@ Rlow_ret ls_ret vdd 100meg
 Rlow_n ls_n 0 100meg
 
 * S1, 1.05 mA from P1 into N held by Vs1_n
-Xs1 vdd 0 s1_stim s1_ret s1_x s1_n s1_p1 s1_p2 high high low high low high low high high low low high low high low high hfcs_bridge
+Xs1 vdd 0 s1_stim s1_ret s1_x s1_n s1_p1 s1_p2 high high low high low high low high high low low high low high low high high hfcs_bridge
 Is1 vdd s1_p1 1.05m
 Rs1_shunt vdd s1_p1 10meg
 Vs1_n s1_n 0 1.5
@@ -37,7 +37,7 @@ Rs1_ret s1_ret vdd 100meg
 Rs1_x s1_x vdd 100meg
 
 * S3, 1.05 mA from X into P1 held by Vs3_p1
-Xs3 vdd 0 s3_stim s3_ret s3_x s3_n s3_p1 s3_p2 high high low high low high low high low high low high high low low high hfcs_bridge
+Xs3 vdd 0 s3_stim s3_ret s3_x s3_n s3_p1 s3_p2 high high low high low high low high low high low high high low low high high hfcs_bridge
 Is3 vdd s3_x 1.05m
 Rs3_shunt vdd s3_x 10meg
 Vs3_p1 s3_p1 0 1.5
@@ -52,14 +52,14 @@ Vs3_gate s3_gate_source 0 pwl(0 {vdd} 2n {vdd} 2.3n 0)
 Rs3_gate s3_gate_source s3_gate 100
 Vs3b_gate s3b_gate_source 0 pwl(0 0 2n 0 2.3n {vdd})
 Rs3b_gate s3b_gate_source s3b_gate 100
-Xswing vdd 0 swing_stim swing_ret swing_x swing_n swing_p1 swing_p2 high high low high low high low high high low low high s3_gate s3b_gate low high hfcs_bridge
+Xswing vdd 0 swing_stim swing_ret swing_x swing_n swing_p1 swing_p2 high high low high low high low high high low low high s3_gate s3b_gate low high high hfcs_bridge
 Iswing swing_n 0 pulse(0 1m 30n 0.2n 0.2n 49.8n 1u)
 Rswing_shunt swing_n 0 10meg
 Rswing_stim swing_stim vdd 100meg
 Rswing_ret swing_ret vdd 100meg
 
 * Node capacitance in phase 1 (LS_STIM, HS_RET, S1 and S4 on), X, P1, P2 and N driven together
-Xnode vdd 0 node_stim vdd node_x node_x node_x node_x high low high low low high low high high low low high low high high low hfcs_bridge
+Xnode vdd 0 node_stim vdd node_x node_x node_x node_x high low high low low high low high high low low high low high high low high hfcs_bridge
 Vnode_x node_x 0 dc {vdd-1.15} ac 1
 Vnode_stim node_stim 0 {vdd-1.15}
 

@@ -41,7 +41,7 @@ Rls_ret ls_ret 0 1k
 Rsl sl 0 1k
 
 Xphase vdd vddl 0 clk hs_stim hs_ret ls_stim ls_ret sl chop preset
-+ hss_b hsr_b lss lss_b lsr lsr_b slg slg_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b steer den stb phase_gen
++ hss_b hsr_b lss lss_b lsr lsr_b slg slg_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b steer den stb rp_b phase_gen
 
 * next-stage loads
 C_s1 s1 0 0.15p
@@ -63,6 +63,7 @@ C_slg_b slg_b 0 0.2p
 C_steer steer 0 0.1p
 C_den den 0 0.1p
 C_stb stb 0 0.03p
+C_rp_b rp_b 0 0.1p
 
 .tran 1n 3.3u
 .save v(rail) v(rail_low) v(clk) v(s1) v(s1_b) v(s2) v(s2_b) v(s3) v(s3_b) v(s4) v(s4_b)

@@ -1,5 +1,5 @@
 * HFCS bridge
-.subckt hfcs_bridge VDD VSS E_STIM E_RET X N P1 P2 HSS_B HSR_B LSS LSS_B LSR LSR_B SLG SLG_B S1 S1_B S2 S2_B S3 S3_B S4 S4_B
+.subckt hfcs_bridge VDD VSS E_STIM E_RET X N P1 P2 HSS_B HSR_B LSS LSS_B LSR LSR_B SLG SLG_B S1 S1_B S2 S2_B S3 S3_B S4 S4_B RP_B
 
 * High-side switches
 XHS_STIM E_STIM HSS_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=18 mult=18
@@ -16,9 +16,14 @@ XLS_RET_P E_RET LSR_B X E_RET sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as
 XSL_N E_STIM SLG E_RET VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XSL_P E_STIM SLG_B E_RET VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=2 mult=2
 
-* Blocking capacitors, 55 units of 30 um x 30 um each, top plate on X
-XC1 X P1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55
-XC2 X P2 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55
+* Blocking capacitors, 55 units of 30 um x 30 um each
+* The met3 bottom plate sits on X, which stays put in steady chopping while P1 and P2 ramp.
+XC1 P1 X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55
+XC2 P2 X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55
+
+* Replica electrode for the pre-set
+XRP RREP_TOP RP_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=2 mult=2
+XRREP RREP_TOP X VSS sky130_fd_pr__res_high_po w=2 l=7
 
 * Capacitor switches to N
 * Each NMOS sits in its own p-well over deep n-well, tied to N, and each PMOS n-well is tied to P1 or P2.

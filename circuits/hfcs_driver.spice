@@ -22,11 +22,11 @@ xshift_preset VDD VDDL VSS PRESET preset_shifted level_shift
 * phase generator
 xphase VDD VDDL VSS CLK hs_stim_shifted hs_ret_shifted ls_stim_shifted ls_ret_shifted sl_shifted
 + chop_shifted preset_shifted
-+ hss_b hsr_b lss lss_b lsr lsr_b slg slg_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b steer den stb phase_gen
++ hss_b hsr_b lss lss_b lsr lsr_b slg slg_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b steer den stb rp_b phase_gen
 
 * switch bridge and blocking capacitors
 xbridge VDD VSS E_STIM E_RET x n p1 p2 hss_b hsr_b lss lss_b lsr lsr_b slg slg_b
-+ s1 s1_b s2 s2_b s3 s3_b s4 s4_b hfcs_bridge
++ s1 s1_b s2 s2_b s3 s3_b s4 s4_b rp_b hfcs_bridge
 
 * current sink and its reference
 xdac VDD VSS n vb vcas b0 b1 b2 b3 b4 b5 b6 b7 den steer dac_sink

@@ -1,5 +1,5 @@
 * Phase generator
-.subckt phase_gen VDD VDDL VSS CLK HS_STIM HS_RET LS_STIM LS_RET SL CHOP PRESET HSS_B HSR_B LSS LSS_B LSR LSR_B SLG SLG_B S1 S1_B S2 S2_B S3 S3_B S4 S4_B STEER DEN STB
+.subckt phase_gen VDD VDDL VSS CLK HS_STIM HS_RET LS_STIM LS_RET SL CHOP PRESET HSS_B HSR_B LSS LSS_B LSR LSR_B SLG SLG_B S1 S1_B S2 S2_B S3 S3_B S4 S4_B STEER DEN STB RP_B
 
 * buffer clock on VDDL
 Xp_clk_n clk_n CLK VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -326,5 +326,9 @@ Xp_slg_p slg_p slg_n VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0
 Xn_slg_p slg_p slg_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xp_SLG_B SLG_B slg_p VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xn_SLG_B SLG_B slg_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* replica switch driver
+Xp_RP_B RP_B static1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xn_RP_B RP_B static1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends phase_gen
