@@ -5,10 +5,12 @@ import os
 
 import numpy as np
 
-from analysis.waveform import MeasurementError, crossings, high_windows, main_guard, mean_over, read_table, report
+from analysis.waveform import (MeasurementError, crossings, high_windows, main_guard, mean_over, read_table, report,
+                               spice_number)
 
 COLUMNS = ["v(e_stim)", "v(e_ret)", "v(load_mid)", "v(xdut.x)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.n)",
-           "v(xdut.steer)", "v(xdut.s1)", "v(xdut.lss)", "v(xdut.vb)", "v(xdut.vcas)", "i(vsupply)", "i(vlogic)"]
+           "v(xdut.steer)", "v(xdut.s1)", "v(xdut.lss)", "v(xdut.lsr)", "v(xdut.vb)", "v(xdut.vcas)",
+           "i(vsupply)", "i(vlogic)"]
 EDGE_GUARD = 10e-9
 CLOCK_PERIOD = 100e-9
 SETTLE = 1e-6
@@ -17,18 +19,30 @@ LSB_MA = 3.922e-3
 
 
 def phase_windows(table, vdd):
-    """The cathodic and the anodic window, each from the sink's steering edge to its release."""
-    every = high_windows(table["time"], table["v(xdut.steer)"], vdd / 2)
-    windows = [window for window in every if window[1] - window[0] >= SHORTEST_PHASE]
-    if len(windows) != 2:
-        raise MeasurementError(f"expected one cathodic and one anodic window of STEER, found {len(windows)}")
-    kinds = []
-    for start, end in windows:
-        middle = (start + end) / 2
-        kinds.append("cathodic" if np.interp(middle, table["time"], table["v(xdut.lss)"]) > vdd / 2 else "anodic")
-    if kinds != ["cathodic", "anodic"]:
-        raise MeasurementError(f"the windows come as {kinds}, not cathodic then anodic")
-    return dict(zip(kinds, windows)), len(every) - len(windows)
+    """The cathodic and the anodic window, each from its low side closing to the sink's release.
+
+    STEER rises one cycle before the low side in the pre-set, so a window starts where both are high.
+    """
+    time = table["time"]
+    steering = high_windows(time, table["v(xdut.steer)"], vdd / 2)
+    windows = {}
+    glitches = 0
+    for kind, gate in (("cathodic", "v(xdut.lss)"), ("anodic", "v(xdut.lsr)")):
+        found = []
+        for low_start, low_end in high_windows(time, table[gate], vdd / 2):
+            for steer_start, steer_end in steering:
+                start, end = max(low_start, steer_start), min(low_end, steer_end)
+                if end - start >= SHORTEST_PHASE:
+                    found.append((start, end))
+                elif end > start:
+                    glitches += 1
+        if len(found) != 1:
+            raise MeasurementError(f"expected one {kind} window, found {len(found)}")
+        windows[kind] = found[0]
+    if not windows["cathodic"][1] < windows["anodic"][0]:
+        raise MeasurementError("the anodic window comes before the cathodic one")
+    short = sum(1 for start, end in steering if end - start < SHORTEST_PHASE)
+    return windows, glitches + short
 
 
 def flatness(time, current, start, end, edges, setting):
@@ -52,16 +66,28 @@ def figures(table, vdd, load_ohm, setting_ma, controller_ua):
         start, end = windows[kind]
         result[f"{kind}_ma"] = sign * mean_over(time, load_current, start, end) * 1e3
 
-    # flatness outside every switching edge
-    worst = 0.0
+    # flatness outside every switching edge, after the first edge and in steady chopping apart
+    first = chop = 0.0
+    junction = -np.inf
     for kind, sign in (("cathodic", 1), ("anodic", -1)):
         start, end = windows[kind]
         edges = np.concatenate([crossings(time, table["v(xdut.s1)"], vdd / 2, direction) for direction in (+1, -1)])
-        edges = edges[(edges > start) & (edges < end)]
+        edges = np.sort(edges[(edges > start + EDGE_GUARD) & (edges < end)])
         if len(edges) < 10:
             raise MeasurementError(f"only {len(edges)} chopping edges in the {kind} window")
-        worst = max(worst, flatness(time, sign * load_current, start, end, edges, setting_ma * 1e-3))
-    result["flatness_pct"] = worst
+        current = sign * load_current
+        setting = setting_ma * 1e-3
+        first = max(first, flatness(time, current, start, edges[0], [], setting))
+        chop = max(chop, flatness(time, current, edges[0] - EDGE_GUARD, end, edges, setting))
+
+        # largest rise of N above either capacitor's switch side while chopping
+        inside = (time > start) & (time < end)
+        for plate in ("v(xdut.p1)", "v(xdut.p2)"):
+            junction = max(junction, float(np.max(table["v(xdut.n)"][inside] - table[plate][inside])))
+    result["flatness_first_pct"] = first
+    result["flatness_chop_pct"] = chop
+    result["flatness_pct"] = max(first, chop)
+    result["n_above_plate_v"] = junction
 
     # blocking capacitor swing
     swing_1 = np.abs(table["v(xdut.x)"] - table["v(xdut.p1)"])
@@ -94,7 +120,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", help="wrdata table; default pulse.txt in $SIGNOFF_DIR")
     parser.add_argument("--vdd", type=float, default=None, help="supply in V; default $SIGNOFF_VDD")
-    parser.add_argument("--load-ohm", type=float, default=1000.0)
+    parser.add_argument("--load-ohm", type=float, default=None, help="load in Ohm; default $SIGNOFF_RLOAD, else 1k")
     parser.add_argument("--code", type=int, default=None, help="DAC code; default $SIGNOFF_CODE, else 255")
     parser.add_argument("--controller-ua", type=float, default=20.0,
                         help="controller supply current, an estimate until its routed power is known")
@@ -103,11 +129,14 @@ def main():
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
     if not vdd > 0:
         raise MeasurementError("no supply voltage: give --vdd or set SIGNOFF_VDD")
+    load_ohm = args.load_ohm if args.load_ohm is not None else spice_number(os.environ.get("SIGNOFF_RLOAD", "1k"))
+    if not load_ohm > 0:
+        raise MeasurementError(f"load of {load_ohm} Ohm is not positive")
     code = args.code if args.code is not None else int(float(os.environ.get("SIGNOFF_CODE", "255")))
     if not 0 < code < 256:
         raise MeasurementError(f"code {code} is outside 1 to 255")
-    print(f"reading {path} for code {code}")
-    report(figures(read_table(path, COLUMNS), vdd, args.load_ohm, code * LSB_MA, args.controller_ua))
+    print(f"reading {path} for code {code} on {load_ohm:g} Ohm")
+    report(figures(read_table(path, COLUMNS), vdd, load_ohm, code * LSB_MA, args.controller_ua))
 
 
 if __name__ == "__main__":

@@ -39,6 +39,24 @@ def read_table(path, names):
     return columns
 
 
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A number written as SPICE writes it, such as 1k, 100k or 2.2meg."""
+    lowered = text.strip().lower()
+    for suffix in sorted(SPICE_SCALE, key=len, reverse=True):
+        if lowered.endswith(suffix):
+            mantissa, scale = lowered[: -len(suffix)], SPICE_SCALE[suffix]
+            break
+    else:
+        mantissa, scale = lowered, 1.0
+    try:
+        return float(mantissa) * scale
+    except ValueError:
+        raise MeasurementError(f"{text!r} is not a number") from None
+
+
 def crossings(time, values, level, direction):
     """Times at which values cross level, rising (+1) or falling (-1), linearly interpolated."""
     above = values > level

@@ -3,6 +3,7 @@
 .include circuits/dac_sink.spice
 
 .param vdd=3.6 vddl=1.8
+.csparam vdd={vdd}
 
 * Supply and reference current
 VDD VDD 0 {vdd}
@@ -22,16 +23,15 @@ RDEN DENDRIVE DEN 1k
 VSTEER STEERDRIVE 0 {vdd}
 RSTEER STEERDRIVE STEER 1k
 
-* Code steps 0, 1, 127, 128, 255 at 6 us each
-* Each plateau is long because VB settles with about 550 ns after a large code change.
-VB0 B0DRIVE 0 PWL(0 0 6u 0 6.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
-VB1 B1DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
-VB2 B2DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
-VB3 B3DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
-VB4 B4DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
-VB5 B5DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
-VB6 B6DRIVE 0 PWL(0 0 12u 0 12.001u {vdd} 18u {vdd} 18.001u 0 24u 0 24.001u {vdd})
-VB7 B7DRIVE 0 PWL(0 0 18u 0 18.001u {vdd})
+* Code bits, set by the control block
+VB0 B0DRIVE 0 0
+VB1 B1DRIVE 0 0
+VB2 B2DRIVE 0 0
+VB3 B3DRIVE 0 0
+VB4 B4DRIVE 0 0
+VB5 B5DRIVE 0 0
+VB6 B6DRIVE 0 0
+VB7 B7DRIVE 0 0
 RB0 B0DRIVE B0 1k
 RB1 B1DRIVE B1 1k
 RB2 B2DRIVE B2 1k
@@ -42,24 +42,44 @@ RB6 B6DRIVE B6 1k
 RB7 B7DRIVE B7 1k
 
 .control
-save vmeter#branch vb vcas vth
-tran 2n 30u
+let top = vdd
+let meter = vector(5)
+let codes = vector(5)
+let codes[0] = 0
+let codes[1] = 1
+let codes[2] = 127
+let codes[3] = 128
+let codes[4] = 255
 
-* Average the last microsecond of each plateau
-meas tran meter0 avg vmeter#branch from=5u to=6u
-meas tran meter1 avg vmeter#branch from=11u to=12u
-meas tran meter127 avg vmeter#branch from=17u to=18u
-meas tran meter128 avg vmeter#branch from=23u to=24u
-meas tran meter255 avg vmeter#branch from=29u to=30u
-meas tran vbend avg v(vb) from=29u to=30u
-meas tran vcasend avg v(vcas) from=29u to=30u
-meas tran vthend avg v(vth) from=29u to=30u
+* Take one operating point a code
+let index = 0
+while index < 5
+  let code = codes[index]
+  let bit = 0
+  while bit < 8
+    let level = top * (floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)))
+    alter vb$&bit dc = $&level
+    let bit = bit + 1
+  end
+  op
+  if length(i(vmeter)) ne 1
+    echo "error: no operating point at code $&code"
+    quit 1
+  end
+  let current = i(vmeter)
+  let meter[index] = current
+  echo "code $&code: $&current A"
+  let vbend = v(vb)
+  let vcasend = v(vcas)
+  let vthend = v(vth)
+  let index = index + 1
+end
 
 * Report the figures
-let lsb = (meter0 - meter255)/255
-let carry = (meter127 - meter128)/lsb - 1
-let fullscale = -meter255*1e6
-let ratio = meter128/(128*meter1)
+let lsb = (meter[0] - meter[4])/255
+let carry = (meter[2] - meter[3])/lsb - 1
+let fullscale = -meter[4]*1e6
+let ratio = meter[3]/(128*meter[1])
 echo "carry_dnl_lsb = $&carry"
 echo "fullscale_ua = $&fullscale"
 echo "msb_ratio = $&ratio"

@@ -18,7 +18,7 @@ sforce_x force_source xdut.x force_control 0 force_switch
 sforce_n force_source xdut.n force_control 0 force_switch
 .model force_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-.save v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.lss)
+.save v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.lss) v(xdut.lsr)
 + v(xdut.vb) v(xdut.vcas) i(vsupply) i(vlogic) v(comply_err)
 .tran 1n 24.8u
 .control
@@ -26,6 +26,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata pulse.txt v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.lss) v(xdut.vb) v(xdut.vcas) i(vsupply) i(vlogic) v(comply_err)
+wrdata pulse.txt v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.lss) v(xdut.lsr) v(xdut.vb) v(xdut.vcas) i(vsupply) i(vlogic) v(comply_err)
 .endc
 .end

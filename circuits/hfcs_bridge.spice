@@ -26,13 +26,12 @@ XRP RREP_TOP RP_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.4
 XRREP RREP_TOP X VSS sky130_fd_pr__res_high_po w=2 l=7
 
 * Capacitor switches to N
-* Each NMOS sits in its own p-well over deep n-well, tied to N, and each PMOS n-well is tied to P1 or P2.
-* Both remove the body effect at mid-rail, which halves the gate area switched at 10 MHz. P1 and P2 never fall below N.
-* The p-well to deep n-well junction (about 0.09 pF a switch) is not modelled and comes with the extracted netlist.
-XS1_N P1 S1 N N sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=12 mult=12
-XS1_P P1 S1_B N P1 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=20 mult=20
-XS2_N P2 S2 N N sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=12 mult=12
-XS2_P P2 S2_B N P2 sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=20 mult=20
+* Each NMOS sits in the substrate and each PMOS n-well is tied to X.
+* N swings above the waiting P1 or P2 for a few ns after each edge, so no junction may join N to P1 or P2.
+XS1_N P1 S1 N VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=12 mult=12
+XS1_P P1 S1_B N X sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=20 mult=20
+XS2_N P2 S2 N VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=12 mult=12
+XS2_P P2 S2_B N X sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=20 mult=20
 
 * Capacitor shorts
 * Same well scheme, with the p-well on P1 or P2 and the n-well on X, since X never falls below P1 or P2.

@@ -33,25 +33,57 @@ xdac VDD VSS n vb vcas b0 b1 b2 b3 b4 b5 b6 b7 den steer dac_sink
 xref VDD VSS IREF vb vcas vth ref_mirror
 
 * compliance comparator
-xcomp VDD VDDL VSS n vth stb COMP_LOW comply_comp
+xcomp VDD VDDL VSS n vth vb stb COMP_LOW comply_comp
 
 * estimated wire loads
-* The MIM bottom plates see met3 over field oxide across 50,000 um2, about 0.4 pF each.
-cwire_x x VSS 0.15p
-cwire_n n VSS 0.15p
-cwire_p1 p1 VSS 0.4p
-cwire_p2 p2 VSS 0.4p
-cwire_vb vb VSS 0.2p
-cwire_vcas vcas VSS 0.2p
-cwire_vth vth VSS 0.05p
-cwire_s1 s1 VSS 0.03p
-cwire_s1_b s1_b VSS 0.03p
-cwire_s2 s2 VSS 0.03p
-cwire_s2_b s2_b VSS 0.03p
-cwire_s3 s3 VSS 0.03p
-cwire_s3_b s3_b VSS 0.03p
-cwire_s4 s4 VSS 0.03p
-cwire_s4_b s4_b VSS 0.03p
-cwire_stb stb VSS 0.02p
-cwire_steer steer VSS 0.05p
+xwire_loads VSS x n p1 p2 vb vcas vth s1 s1_b s2 s2_b s3 s3_b s4 s4_b stb steer wire_estimates
+xbridge_loads VSS x p1 p2 E_STIM E_RET bridge_estimates
 .ends hfcs_driver
+
+* Estimated wire loads
+.subckt wire_estimates VSS X N P1 P2 VB VCAS VTH S1 S1_B S2 S2_B S3 S3_B S4 S4_B STB STEER
+cwire_x X VSS 0.15p
+cwire_n N VSS 0.15p
+cwire_p1 P1 VSS 0.05p
+cwire_p2 P2 VSS 0.05p
+cwire_vb VB VSS 0.2p
+cwire_vcas VCAS VSS 0.2p
+cwire_vth VTH VSS 0.05p
+cwire_s1 S1 VSS 0.03p
+cwire_s1_b S1_B VSS 0.03p
+cwire_s2 S2 VSS 0.03p
+cwire_s2_b S2_B VSS 0.03p
+cwire_s3 S3 VSS 0.03p
+cwire_s3_b S3_B VSS 0.03p
+cwire_s4 S4 VSS 0.03p
+cwire_s4_b S4_B VSS 0.03p
+cwire_stb STB VSS 0.02p
+cwire_steer STEER VSS 0.05p
+.ends wire_estimates
+
+* Estimated bridge junctions and plates
+* The bridge's extraction brings these, so drop the instance once the bridge is drawn.
+* Wells are sized for a row of 10 um fingers at a 1.2 um pitch, with 1.5 um of tap and margin on each side.
+.subckt bridge_estimates VSS X P1 P2 E_STIM E_RET
+
+* MIM bottom plates
+* Each met3 plate spans 49,500 um2 at 12.4 aF/um2.
+cplate_c1 X VSS 0.62p
+cplate_c2 X VSS 0.62p
+
+* PMOS n-wells of S1 to S4 on X
+xwell_s1 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=351 perim=80
+xwell_s2 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=351 perim=80
+xwell_s3 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=290 perim=70
+xwell_s4 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=290 perim=70
+
+* isolated p-wells of S3 and S4 over their deep n-well on X
+xpwell_s3 P1 X sky130_fd_pr__model__parasitic__diode_pw2dn area=195 perim=56
+xpwell_s4 P2 X sky130_fd_pr__model__parasitic__diode_pw2dn area=195 perim=56
+xdeep_s3 VSS X sky130_fd_pr__model__parasitic__diode_ps2dn area=288 perim=68
+xdeep_s4 VSS X sky130_fd_pr__model__parasitic__diode_ps2dn area=288 perim=68
+
+* low-side PMOS n-wells on the pins
+xwell_ls_stim VSS E_STIM sky130_fd_pr__model__parasitic__diode_pd2nw area=445 perim=94
+xwell_ls_ret VSS E_RET sky130_fd_pr__model__parasitic__diode_pd2nw area=445 perim=94
+.ends bridge_estimates

@@ -24,7 +24,9 @@ XFOLLOW VDD SHIFT VTH VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd
 XFOLLOWSINK VTH VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=7.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
 * Decoupling
+* VTH carries 5.5 pF so that one comparator decision moves it by about a millivolt.
 XCAPVB VB VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2
+XCAPVTH VTH VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3
 XCAPVCAS VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=22 mult=22
 
 .ends ref_mirror

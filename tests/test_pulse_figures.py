@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from analysis import pulse
-from analysis.waveform import MeasurementError, read_table
+from analysis.waveform import MeasurementError, read_table, spice_number
 from tables import square, step, write_table
 
 VDD = 3.6
@@ -12,7 +12,8 @@ CATHODIC = (1e-6, 11e-6)
 ANODIC = (13e-6, 23e-6)
 
 
-def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_error=0.0, swap=False, glitch=False):
+def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_error=0.0, swap=False, glitch=False,
+                  first_error=0.0, junction_spike=0.0):
     time = np.arange(0, 25e-6, 1e-9)
     first, second = (ANODIC, CATHODIC) if swap else (CATHODIC, ANODIC)
     current = step(time, *first, cathodic_ma * 1e-3) - step(time, *second, anodic_ma * 1e-3)
@@ -22,6 +23,9 @@ def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_err
     current -= step(time, second[0] + 3e-6, second[0] + 3.2e-6, anodic_error * 1e-3)
     edge = first[0] + 2e-6
     current += step(time, edge - 5e-9, edge + 5e-9, 0.5e-3)
+
+    # a slow start after the first edge of the second phase, inside the first half-period
+    current -= step(time, second[0] + 12e-9, second[0] + 30e-9, -first_error * 1e-3)
 
     chopping = square(time, first[0], first[1], 100e-9, VDD) + square(time, second[0], second[1], 100e-9, VDD)
     ramp = np.mod(time, 50e-9) / 50e-9
@@ -33,10 +37,12 @@ def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_err
         "v(xdut.x)": np.full_like(time, 1.9),
         "v(xdut.p1)": 1.9 - 0.5 * ramp,
         "v(xdut.p2)": 1.9 + 0.55 * ramp,
-        "v(xdut.n)": np.full_like(time, 1.3),
+        "v(xdut.n)": np.where(step(time, first[0] + 4.02e-6, first[0] + 4.022e-6, 1) > 0,
+                              1.9 - 0.5 * ramp + junction_spike, 1.3),
         "v(xdut.steer)": step(time, *first, VDD) + step(time, *second, VDD) + step(time, 50e-9, 100e-9, VDD * glitch),
         "v(xdut.s1)": chopping,
         "v(xdut.lss)": step(time, first[0] - 200e-9, first[1] + 200e-9, VDD),
+        "v(xdut.lsr)": step(time, second[0] - 200e-9, second[1] + 200e-9, VDD),
         "v(xdut.vb)": 1.2 + step(time, first[0] + 1e-6, first[0] + 1.1e-6, 0.012),
         "v(xdut.vcas)": 2.0 - step(time, second[0] + 1e-6, second[0] + 1.1e-6, 0.007),
         "i(vsupply)": -(np.abs(current) + 150e-6),
@@ -80,6 +86,43 @@ def test_flatness_takes_worst_phase(tmp_path, cathodic_error, anodic_error):
     print(f"flatness with errors {cathodic_error} and {anodic_error}")
     result = measure(tmp_path, cathodic_error=cathodic_error, anodic_error=anodic_error)
     assert result["flatness_pct"] == pytest.approx(7.0, abs=0.1)
+
+
+@pytest.mark.parametrize("first_error, chop_error", [(0.06, 0.02), (0.02, 0.06)])
+def test_first_edge_and_chopping_apart(tmp_path, first_error, chop_error):
+    print(f"first-edge error {first_error} and chopping error {chop_error}")
+    result = measure(tmp_path, first_error=first_error, cathodic_error=chop_error)
+    assert result["flatness_first_pct"] == pytest.approx(first_error * 100, abs=0.1)
+    assert result["flatness_chop_pct"] == pytest.approx(chop_error * 100, abs=0.1)
+    assert result["flatness_pct"] == pytest.approx(max(first_error, chop_error) * 100, abs=0.1)
+
+
+def test_junction_spike(tmp_path):
+    print("N rising 0.4 V above P1 for 2 ns")
+    result = measure(tmp_path, junction_spike=0.4)
+    assert result["n_above_plate_v"] == pytest.approx(0.4, abs=0.02)
+
+
+def test_load_from_environment(tmp_path, monkeypatch):
+    print("a 2 kOhm run reads its load from SIGNOFF_RLOAD")
+    columns = pulse_columns()
+    columns["v(e_ret)"] = 2.0 + (columns["v(e_ret)"] - 2.0) * 2
+    path = write_table(tmp_path / "pulse.txt", columns)
+    monkeypatch.setenv("SIGNOFF_RLOAD", "2k")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr("sys.argv", ["pulse", str(path)])
+    pulse.main()
+    assert spice_number("2k") == 2000
+
+
+@pytest.mark.parametrize("text, value", [("1k", 1e3), ("100K", 1e5), ("2.2meg", 2.2e6), ("500", 500), ("3u", 3e-6)])
+def test_spice_numbers(text, value):
+    assert spice_number(text) == pytest.approx(value)
+
+
+def test_garbled_number_fails():
+    with pytest.raises(MeasurementError):
+        spice_number("1kk")
 
 
 def test_swapped_phases_fail(tmp_path):
