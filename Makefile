@@ -1,16 +1,18 @@
 # geopulsedriver build and benches
 
 PYTHON_SYSTEM ?= /usr/bin/python3
+PYTHON_EXE ?= /opt/eda/bin/python
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/driver.toml
+CROSSINGS := benches/crossings.toml
 CORNER ?= tt
-CORNERS := tt ss_cold ff_hot
+CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: all deps cosim venv test pulse dnl test_open test_nominal bench corners signoff clean \
-	review-preset review-duty review-low-code review-phase review-loss
+.PHONY: all deps cosim venv layout test pulse dnl test_open test_nominal bench corners signoff clean \
+	review-preset review-duty review-loads review-phase review-loss review-junction mismatch crossings
 
-all: deps cosim venv
+all: deps cosim venv layout
 
 # system packages the build needs
 deps:
@@ -31,24 +33,38 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
+# drawn bridge
+layout: build/layout/hfcs_bridge.gds
+
+build/layout/hfcs_bridge.gds: layout/hfcs_bridge.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/hfcs_bridge.py $@
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-# one bench at one corner
-pulse dnl test_open test_nominal: all
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+# one full-scale pulse at one corner
+# At ss_cold the stretch row's 2.7 V pulse runs beside it.
+pulse: all
+	@echo "== pulse bench at $(CORNER): whole driver, code 255, 10 us cathodic, 2 us interphase, 10 us anodic"
+	@echo "== one ngspice run of about 6 minutes on one core; the figures follow when it ends"
+	signoff sim $(CONFIG) pulse --corner $(CORNER) --out build/pulse/$(CORNER)
+
+# one bench at one corner, or at the three sign-off corners
+dnl test_open test_nominal: all
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --out build/$@/$(CORNER)
 
 bench: all
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/$(BENCH)/$(CORNER)
 
 corners: all
-	for corner in $(CORNERS); do signoff sim $(CONFIG) $(BENCH) --corner $$corner || exit 1; done
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNERS) --out build/corners/$(BENCH)
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/bridge.toml
 
 # design review runs, each recorded in doc/review_runs.rst
-# signoff sim runs every row of a bench, so the pulse targets also run its 2.7 V and code 1 rows.
 review-preset: all
 	signoff sim $(CONFIG) pulse --corner $(CORNER) --at force=1 --at force_high=0 --out build/review/preset_low
 	signoff sim $(CONFIG) pulse --corner $(CORNER) --at force=1 --at force_high=1 --out build/review/preset_high
@@ -56,14 +72,26 @@ review-preset: all
 review-duty: all
 	signoff sim $(CONFIG) pulse --corner ff_hot --at duty=0.49,0.51 --out build/review/duty
 
-review-low-code: all
-	signoff sim $(CONFIG) pulse --corner $(CORNER) --at code=1 --out build/review/low_code
+review-loads: all
+	signoff sim $(CONFIG) pulse --corner $(CORNER) --at rload=500,2k --out build/review/loads
 
 review-phase: all
-	signoff sim $(CONFIG) phase_gen --corner tt,ss_cold,ff_hot --out build/review/phase
+	signoff sim $(CONFIG) phase_gen --corner $(CORNERS) --out build/review/phase
 
 review-loss: all
-	signoff sim $(CONFIG) clock_loss vddl_loss --corner tt,ss_cold,ff_hot --out build/review/loss
+	signoff sim $(CONFIG) clock_loss vddl_loss --corner $(CORNERS) --out build/review/loss
+
+review-junction: all
+	signoff sim $(CONFIG) pulse --corner ff_hot --out build/review/junction
+
+# mismatch of the matched blocks at every sign-off corner
+mismatch: all
+	signoff sim $(CONFIG) dnl comply_comp --corner $(CORNERS) --samples 30 --out build/review/mismatch
+
+# each block's shortest bench at the crossings of the ranges
+crossings: all
+	signoff sim $(CROSSINGS) level_shift phase_gen comply_comp hfcs_bridge dnl \
+		--corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high --out build/review/crossings
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 * Whole-driver rig
 
-* Relax the relative tolerance to 3e-3, which cuts the whole-driver run time by a quarter.
-.options reltol=3e-3
+* Relax the relative tolerance to 3e-3 and use KLU, because the whole-driver decks are slow (design notes).
+.options reltol=3e-3 klu
 
 * supplies
 .param vdd=3.6 vddl=1.8 rload=1k duty=0.5 clock_stop=1 vddl_off=1

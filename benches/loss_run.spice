@@ -10,7 +10,7 @@ rphase0 phase0_source phase0 1k
 bgap gap 0 v = abs(v(e_stim) - v(e_ret))
 .param gap_time = {loss_at - 10n}
 
-.tran 1n 4.5u
+.tran 1n 4.5u 0 4n
 .meas tran shorted when v(gap)=0.02 fall=last
 .meas tran gap_before_v find v(gap) at=gap_time
 .meas tran shorted_after_ns param='(shorted - loss_at) * 1e9'

@@ -15,7 +15,7 @@ rphase0 phase0_source phase0 1k
 bload load_current 0 v = (v(e_ret) - v(load_mid)) / {rload}
 
 .save i(vsupply) i(vlogic) v(load_current)
-.tran 1n 3.1u
+.tran 1n 3.1u 0 4n
 
 * average over ten whole clock periods, a microsecond into the phase
 .meas tran supply_a avg i(vsupply) from=2.05u to=3.05u

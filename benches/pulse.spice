@@ -20,7 +20,8 @@ sforce_n force_source xdut.n force_control 0 force_switch
 
 .save v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.lss) v(xdut.lsr)
 + v(xdut.vb) v(xdut.vcas) i(vsupply) i(vlogic) v(comply_err)
-.tran 1n 24.8u
+* let the step grow to 4 ns between chopping edges
+.tran 1n 24.8u 0 4n
 .control
 set wr_singlescale
 set wr_vecnames

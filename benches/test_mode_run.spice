@@ -9,7 +9,7 @@ rphase0 phase0 0 1k
 .param test_at=1.52u
 
 .save v(clk) v(test) v(test_open) v(test_done) v(comply_err) v(xdut.n)
-.tran 1n 5.6u
+.tran 1n 5.6u 0 4n
 .control
 set wr_singlescale
 set wr_vecnames
