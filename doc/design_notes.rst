@@ -43,6 +43,13 @@ VTH spread over corners
    whose corner trends cancel, and VTH comes from a wide follower with a poly
    shift. The spread is 13 mV (dnl bench at tt, ss_cold and ff_hot).
 
+DNL bench time
+   The transient dnl bench took 16 s a sample, so its 90 samples and the planted
+   fault's 93 reruns cost about 48 CPU-minutes of CI. The codes are now
+   operating points, 1.8 s a sample with the same full scale and a carry DNL of
+   0.000 LSB without mismatch (dnl bench at tt), so the fault stays aimed at
+   dnl_carry.
+
 Carry DNL read the bias settling
    The first dnl bench held each code for 2 us. At ff_hot the step from code 127
    to 128 left VB still moving at the end of the plateau, and the carry DNL read
@@ -72,6 +79,29 @@ Comparator kickback
    With 2 um by 1 um input devices one decision moved N by 15.1 mV at ff_hot
    (comply_comp bench at ff_hot on the first sizes).
    Inputs of 1 um by 1 um bring it to 7.5 mV (comply_comp bench at ff_hot).
+
+Comparator offset under mismatch
+   The first cut judged the offset against a threshold fed from 100 kOhm and 5 pF.
+   Fed from ref_mirror, one decision kicked VTH by tens of millivolts, and a
+   5.5 pF MIM on VTH brings the kick to 1.9 mV and the offset to 15.2 mV at
+   ff_hot (comply_comp bench at ff_hot, no mismatch). Under 30 fixed-seed samples
+   at ff_hot the bare latch, whose 1 um by 1 um inputs were kept small for
+   kickback, read 10 to over 60 mV against the 30 mV row (sample 24 flipped
+   outside the ramp). A PMOS preamplifier of 8/2 inputs on diode loads read 1 to
+   31 mV, because its 2 uA pair sat in strong inversion with a gain of 3.4 (a DC
+   sweep of the preamplifier at ff_hot). Inputs of 40/1 near weak inversion on
+   1/8 diode loads give a gain of 9.5, and the 30 samples read 1.4 to 13.5 mV at
+   ff_hot, with the kick on N at 1.9 mV (``signoff sim`` of the comply_comp
+   bench at ff_hot with its 30 samples). The preamplifier also keeps the latch's
+   kick off N and VTH.
+
+Comparator late after a full-swing step
+   After N steps from a rail to 60 mV past VTH, the first decision is one strobe
+   late (decision_ns near 51 ns at every corner), because the starved side of the
+   preamplifier must recover from its rail. Quarter-unit bleeds on both outputs
+   did not remove it, so they were left out. In the driver N moves that far only at a phase's first
+   edge, whose decision the controller ignores, and in steady chopping N ramps
+   for 50 ns into each decision.
 
 Phase generator and shifters
 ----------------------------
