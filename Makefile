@@ -9,7 +9,7 @@ CROSSINGS := benches/crossings.toml
 CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: all deps cosim venv layout test pulse dnl test_open test_nominal bench corners signoff clean \
+.PHONY: all deps cosim venv layout layout-png test pulse dnl test_open test_nominal bench corners signoff clean \
 	review-preset review-duty review-loads review-phase review-loss review-junction mismatch crossings
 
 all: deps cosim venv layout
@@ -37,8 +37,11 @@ $(VENV)/.done: requirements.txt
 layout: build/layout/hfcs_bridge.gds
 
 build/layout/hfcs_bridge.gds: layout/hfcs_bridge.py
-	mkdir -p build/layout
-	$(PYTHON_EXE) layout/hfcs_bridge.py $@
+	$(PYTHON_EXE) layout/hfcs_bridge.py
+
+# layout picture for the docs, committed
+layout-png: build/layout/hfcs_bridge.gds
+	$(PYTHON_EXE) layout/hfcs_bridge_png.py
 
 test: venv
 	$(PYTHON) -m pytest -q tests
