@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/driver.toml
-CROSSINGS := benches/crossings.toml
+REVIEW := benches/review.toml
 CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
 
@@ -47,11 +47,16 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # one full-scale pulse at one corner
-# At ss_cold the stretch row's 2.7 V pulse runs beside it.
+# The corner's own supply is given with --at, so that the stretch row's 2.7 V run does not come along.
+VDD_tt := 3.6
+VDD_ss_cold := 3.0
+VDD_ff_hot := 5.5
+
 pulse: all
-	@echo "== pulse bench at $(CORNER): whole driver, code 255, 10 us cathodic, 2 us interphase, 10 us anodic"
-	@echo "== one ngspice run of about 6 minutes on one core; the figures follow when it ends"
-	signoff sim $(CONFIG) pulse --corner $(CORNER) --out build/pulse/$(CORNER)
+	@test -n "$(VDD_$(CORNER))" || { echo "error: CORNER must be tt, ss_cold or ff_hot"; exit 1; }
+	@echo "== pulse bench at $(CORNER), $(VDD_$(CORNER)) V: whole driver, code 255, 10 us cathodic, 2 us interphase, 10 us anodic"
+	@echo "== one ngspice run of several minutes on one core; the figures follow when it ends"
+	signoff sim $(CONFIG) pulse --corner $(CORNER) --at vdd=$(VDD_$(CORNER)) --out build/pulse/$(CORNER)
 
 # one bench at one corner, or at the three sign-off corners
 dnl test_open test_nominal: all
@@ -69,8 +74,8 @@ signoff: all
 
 # design review runs, each recorded in doc/review_runs.rst
 review-preset: all
-	signoff sim $(CONFIG) pulse --corner $(CORNER) --at force=1 --at force_high=0 --out build/review/preset_low
-	signoff sim $(CONFIG) pulse --corner $(CORNER) --at force=1 --at force_high=1 --out build/review/preset_high
+	signoff sim $(REVIEW) pulse_forced --corner $(CORNER) --at force=1 --at force_high=0 --out build/review/preset_low
+	signoff sim $(REVIEW) pulse_forced --corner $(CORNER) --at force=1 --at force_high=1 --out build/review/preset_high
 
 review-duty: all
 	signoff sim $(CONFIG) pulse --corner ff_hot --at duty=0.49,0.51 --out build/review/duty
@@ -93,7 +98,7 @@ mismatch: all
 
 # each block's shortest bench at the crossings of the ranges
 crossings: all
-	signoff sim $(CROSSINGS) level_shift phase_gen comply_comp hfcs_bridge dnl \
+	signoff sim $(REVIEW) level_shift phase_gen comply_comp hfcs_bridge dnl \
 		--corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high --out build/review/crossings
 
 clean:

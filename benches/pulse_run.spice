@@ -1,0 +1,21 @@
+* Full-scale biphasic pulse run
+
+* phases: discharge, 1.5 us armed in interphase, 10 us cathodic, 2 us interphase, 10 us anodic, discharge
+* The host arms the DAC in interphase first, because VB takes about 1.5 us to settle after the enable.
+vphase1 phase1_source 0 pwl(0 0 0.52u 0 0.5203u {vddl} 2.02u {vddl} 2.0203u 0 12.02u 0 12.0203u {vddl} 24.02u {vddl} 24.0203u 0)
+vphase0 phase0_source 0 pwl(0 0 0.52u 0 0.5203u {vddl} 14.02u {vddl} 14.0203u 0)
+rphase1 phase1_source phase1 1k
+rphase0 phase0_source phase0 1k
+
+.save v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.lss) v(xdut.lsr)
++ v(xdut.vb) v(xdut.vcas) i(vsupply) i(vlogic) v(comply_err)
+* let the step grow to 4 ns between chopping edges
+.tran 1n 24.8u 0 4n
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+run
+wrdata pulse.txt v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.lss) v(xdut.lsr) v(xdut.vb) v(xdut.vcas) i(vsupply) i(vlogic) v(comply_err)
+.endc
+.end
