@@ -16,6 +16,8 @@ CLOCK_PERIOD = 100e-9
 SETTLE = 1e-6
 SHORTEST_PHASE = 1e-6
 LSB_MA = 3.922e-3
+# The decks let the step grow to 4 ns, so the 30 ns between a phase's first two edges holds about 7 points.
+MIN_SAMPLES = 5
 
 
 def phase_windows(table, vdd):
@@ -50,7 +52,7 @@ def flatness(time, current, start, end, edges, setting):
     keep = (time > start + EDGE_GUARD) & (time < end - EDGE_GUARD)
     for edge in edges:
         keep &= np.abs(time - edge) > EDGE_GUARD
-    if np.count_nonzero(keep) < 10:
+    if np.count_nonzero(keep) < MIN_SAMPLES:
         raise MeasurementError("too few samples left between the switching edges")
     return float(np.max(np.abs(current[keep] - setting)) / setting * 100)
 
