@@ -6,8 +6,9 @@
 .csparam rload={rload}
 
 * timeline: SL opens at tsl, the pre-set starts at tpre, the first falling CLK edge is at tf
-* gap is the wait of a closing gate behind the opening one, rp_lag the opening of RP behind the low side
-.param tsl=20n tpre=200n tf=300n half=50n edge=0.4n gap=0.6n rp_lag=0 rgate=200
+* gap is the wait of a closing gate behind the opening one, ls_shift moves the low side against that,
+* and rp_lag is the opening of RP behind the low side
+.param tsl=20n tpre=200n tf=300n half=50n edge=0.4n gap=0.6n ls_shift=0 rp_lag=0 rgate=200
 .csparam tf={tf}
 .csparam half={half}
 
@@ -56,13 +57,14 @@ vslg slg_source 0 dc 0 pwl(0 {vdd} {tsl} {vdd} {tsl+edge} 0)
 rslg slg_source slg {rgate}
 vslg_b slg_b_source 0 dc {vdd} pwl(0 0 {tsl} 0 {tsl+edge} {vdd})
 rslg_b slg_b_source slg_b {rgate}
-vlss lss_source 0 dc 0 pwl(0 0 {tf+gap} 0 {tf+gap+edge} {vdd})
+vlss lss_source 0 dc 0 pwl(0 0 {tf+gap+ls_shift} 0 {tf+gap+ls_shift+edge} {vdd})
 rlss lss_source lss {rgate}
-vlss_b lss_b_source 0 dc {vdd} pwl(0 {vdd} {tf+gap} {vdd} {tf+gap+edge} 0)
+vlss_b lss_b_source 0 dc {vdd} pwl(0 {vdd} {tf+gap+ls_shift} {vdd} {tf+gap+ls_shift+edge} 0)
 rlss_b lss_b_source lss_b {rgate}
 
 * RP closes with S1 in the pre-set and opens rp_lag after the low side closes
-vrp_b rp_b_source 0 dc 0 pwl(0 {vdd} {tpre+gap} {vdd} {tpre+gap+edge} 0 {tf+gap+rp_lag} 0 {tf+gap+rp_lag+edge} {vdd})
+vrp_b rp_b_source 0 dc 0 pwl(0 {vdd} {tpre+gap} {vdd} {tpre+gap+edge} 0 {tf+gap+ls_shift+rp_lag} 0
++ {tf+gap+ls_shift+rp_lag+edge} {vdd})
 rrp_b rp_b_source rp_b {rgate}
 
 * S1 closes in the pre-set, then S1 and S4 conduct in phase 1 (CLK high) from tf+half on
@@ -93,6 +95,10 @@ vs3_b s3_b_source 0 dc 0 pwl(0 0 {tf+half} 0 {tf+half+edge} {vdd} {tf+2*half+gap
 + {tf+2*half+gap+edge} 0 {tf+3*half} 0) r={tf+half}
 rs3_b s3_b_source s3_b {rgate}
 
+* start X, its capacitors and N from ground
+* They float in discharge, held only by leakage, which leaves the operating point ill-conditioned.
+.ic v(x)=0 v(p1)=0 v(p2)=0 v(n)=0
+
 * probes for the capacitance check, silent in the run
 iprobe_x 0 x dc 0 ac 0
 iprobe_pin 0 e_stim dc 0 ac 0
@@ -114,8 +120,11 @@ set wr_singlescale
 set wr_vecnames
 save v(e_ret) v(load_mid) v(e_stim) v(x) v(n) v(p1) v(p2) v(s1) v(s2) v(lss) v(rp_b) i(vsink) v(vb) v(vcas)
 + vcheck_x#branch vcheck_p1#branch vcheck_p2#branch vcheck_n#branch vcheck_pin#branch
+
+* run from discharge through three and a half clock periods
 tran 50p 660n
 
+* keep the waveforms for inspection
 wrdata first_edge.txt v(e_ret) v(load_mid) v(e_stim) v(x) v(n) v(p1) v(p2) v(s1) v(s2) v(lss) v(rp_b) i(vsink) v(vb) v(vcas)
 
 * load-current error after the first edge and after a later edge of each kind
@@ -170,11 +179,6 @@ let value = abs(fall_20_error)
 echo "chop_fall_20ns_pct = $&value"
 let value = load_mean * 1e3
 echo "load_mean_ma = $&value"
-echo "x_preset_v = $&x_preset_v"
-echo "x_chopping_v = $&x_chopping_v"
-echo "n_over_p1_v = $&n_over_p1_v"
-echo "n_over_p2_v = $&n_over_p2_v"
-echo "well_forward_v = $&well_forward_v"
 
 * capacitance that moves at the first edge, in the pre-set state
 * The second bridge gives X, P1 and P2 alone, and N is the rest, with the sink's drains.

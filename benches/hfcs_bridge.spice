@@ -34,7 +34,8 @@ Rs1_shunt vdd s1_p1 10meg
 Vs1_n s1_n 0 1.5
 Rs1_stim s1_stim vdd 100meg
 Rs1_ret s1_ret vdd 100meg
-Rs1_x s1_x vdd 100meg
+* X, which holds the PMOS n-well, sits above N by a full capacitor swing and the switch drop.
+Vs1_x s1_x s1_n 0.65
 
 * S3, 1.05 mA from X into P1 held by Vs3_p1
 Xs3 vdd 0 s3_stim s3_ret s3_x s3_n s3_p1 s3_p2 high high low high low high low high low high low high high low low high high hfcs_bridge

@@ -22,19 +22,23 @@ XC1 P1 X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55
 XC2 P2 X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55
 
 * Replica electrode for the pre-set
-XRP RREP_TOP RP_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=2 mult=2
-XRREP RREP_TOP X VSS sky130_fd_pr__res_high_po w=2 l=7
+* RREP (1.23 kOhm at tt) stands above the 1 kOhm electrode and its switches, so that X starts low by the
+* pin side's share of charge. RP is close to the high side and low side in series.
+XRP RREP_TOP RP_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=8 mult=8
+XRREP RREP_TOP X VSS sky130_fd_pr__res_high_po w=2.85 l=9.5
 
 * Capacitor switches to N
 * Each NMOS sits in the substrate and each PMOS n-well is tied to X.
 * N swings above the waiting P1 or P2 for a few ns after each edge, so no junction may join N to P1 or P2.
+* The PMOS needs 36 fingers for 60 Ohm at ss_cold with its n-well up to 0.65 V above the source.
 XS1_N P1 S1 N VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=12 mult=12
-XS1_P P1 S1_B N X sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=20 mult=20
+XS1_P P1 S1_B N X sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=36 mult=36
 XS2_N P2 S2 N VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=12 mult=12
-XS2_P P2 S2_B N X sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=20 mult=20
+XS2_P P2 S2_B N X sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=36 mult=36
 
 * Capacitor shorts
-* Same well scheme, with the p-well on P1 or P2 and the n-well on X, since X never falls below P1 or P2.
+* Each NMOS sits in its own p-well on P1 or P2, over a deep n-well on VDD, and each PMOS n-well is tied to X.
+* Both remove the body effect, and X never falls below P1 or P2.
 XS3_N X S3 P1 P1 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=10 mult=10
 XS3_P X S3_B P1 X sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=16 mult=16
 XS4_N X S4 P2 P2 sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=10 mult=10

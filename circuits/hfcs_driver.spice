@@ -62,7 +62,7 @@ cwire_steer STEER VSS 0.05p
 .ends wire_estimates
 
 * Estimated bridge junctions and plates
-* The bridge's extraction brings these, so drop the instance once the bridge is drawn.
+* The bridge's extraction brings these, so drop the instance once this configuration simulates its layout.
 * Wells are sized for a row of 10 um fingers at a 1.2 um pitch, with 1.5 um of tap and margin on each side.
 .subckt bridge_estimates VSS X P1 P2 E_STIM E_RET
 
@@ -72,16 +72,15 @@ cplate_c1 X VSS 0.62p
 cplate_c2 X VSS 0.62p
 
 * PMOS n-wells of S1 to S4 on X
-xwell_s1 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=351 perim=80
-xwell_s2 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=351 perim=80
+xwell_s1 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=600 perim=118
+xwell_s2 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=600 perim=118
 xwell_s3 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=290 perim=70
 xwell_s4 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=290 perim=70
 
-* isolated p-wells of S3 and S4 over their deep n-well on X
-xpwell_s3 P1 X sky130_fd_pr__model__parasitic__diode_pw2dn area=195 perim=56
-xpwell_s4 P2 X sky130_fd_pr__model__parasitic__diode_pw2dn area=195 perim=56
-xdeep_s3 VSS X sky130_fd_pr__model__parasitic__diode_ps2dn area=288 perim=68
-xdeep_s4 VSS X sky130_fd_pr__model__parasitic__diode_ps2dn area=288 perim=68
+* isolated p-wells of S3 and S4 over their deep n-well on VDD
+* Each junction is written as its capacitance to VSS, the other fixed rail, at 1.5 V reverse (195 um2, 56 um).
+cpwell_s3 P1 VSS 0.065p
+cpwell_s4 P2 VSS 0.065p
 
 * low-side PMOS n-wells on the pins
 xwell_ls_stim VSS E_STIM sky130_fd_pr__model__parasitic__diode_pd2nw area=445 perim=94

@@ -13,11 +13,11 @@ DEVICES = {
     "LS_RET_P": ("p", 26, 10.0, 0.5, "E_RET", "LSR_B", "X", "E_RET"),
     "SL_N": ("n", 1, 5.0, 0.5, "E_STIM", "SLG", "E_RET", "VSS"),
     "SL_P": ("p", 2, 10.0, 0.5, "E_STIM", "SLG_B", "E_RET", "VDD"),
-    "RP": ("p", 2, 10.0, 0.5, "RREP_TOP", "RP_B", "VDD", "VDD"),
+    "RP": ("p", 8, 10.0, 0.5, "RREP_TOP", "RP_B", "VDD", "VDD"),
     "S1_N": ("n", 12, 10.0, 0.5, "P1", "S1", "N", "VSS"),
-    "S1_P": ("p", 20, 10.0, 0.5, "P1", "S1_B", "N", "X"),
+    "S1_P": ("p", 36, 10.0, 0.5, "P1", "S1_B", "N", "X"),
     "S2_N": ("n", 12, 10.0, 0.5, "P2", "S2", "N", "VSS"),
-    "S2_P": ("p", 20, 10.0, 0.5, "P2", "S2_B", "N", "X"),
+    "S2_P": ("p", 36, 10.0, 0.5, "P2", "S2_B", "N", "X"),
     "S3_N": ("n", 10, 10.0, 0.5, "X", "S3", "P1", "P1"),
     "S3_P": ("p", 16, 10.0, 0.5, "X", "S3_B", "P1", "X"),
     "S4_N": ("n", 10, 10.0, 0.5, "X", "S4", "P2", "P2"),
@@ -25,8 +25,8 @@ DEVICES = {
 }
 
 # Replica resistor, high-resistance poly from RREP_TOP to X
-RREP_WIDTH = 2.0
-RREP_LENGTH = 7.0
+RREP_WIDTH = 2.85
+RREP_LENGTH = 9.5
 RREP_ENDS = ("RREP_TOP", "X")
 
 # Deep n-well of the isolated p-wells
