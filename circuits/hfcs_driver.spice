@@ -36,16 +36,13 @@ xref VDD VSS IREF vb vcas vth ref_mirror
 xcomp VDD VDDL VSS n vth vb stb COMP_LOW comply_comp
 
 * estimated wire loads
-xwire_loads VSS x n p1 p2 vb vcas vth s1 s1_b s2 s2_b s3 s3_b s4 s4_b stb steer wire_estimates
-xbridge_loads VSS x p1 p2 E_STIM E_RET bridge_estimates
+* The bridge is drawn, so its own nets and junctions come with its extracted netlist.
+xwire_loads VSS n vb vcas vth s1 s1_b s2 s2_b s3 s3_b s4 s4_b stb steer wire_estimates
 .ends hfcs_driver
 
 * Estimated wire loads
-.subckt wire_estimates VSS X N P1 P2 VB VCAS VTH S1 S1_B S2 S2_B S3 S3_B S4 S4_B STB STEER
-cwire_x X VSS 0.15p
+.subckt wire_estimates VSS N VB VCAS VTH S1 S1_B S2 S2_B S3 S3_B S4 S4_B STB STEER
 cwire_n N VSS 0.15p
-cwire_p1 P1 VSS 0.05p
-cwire_p2 P2 VSS 0.05p
 cwire_vb VB VSS 0.2p
 cwire_vcas VCAS VSS 0.2p
 cwire_vth VTH VSS 0.05p
@@ -62,9 +59,14 @@ cwire_steer STEER VSS 0.05p
 .ends wire_estimates
 
 * Estimated bridge junctions and plates
-* The bridge's extraction brings these, so drop the instance once this configuration simulates its layout.
+* The driver now simulates the bridge's layout, which brings these, so only the first-edge design deck uses them.
 * Wells are sized for a row of 10 um fingers at a 1.2 um pitch, with 1.5 um of tap and margin on each side.
 .subckt bridge_estimates VSS X P1 P2 E_STIM E_RET
+
+* wires inside the bridge
+cwire_x X VSS 0.15p
+cwire_p1 P1 VSS 0.05p
+cwire_p2 P2 VSS 0.05p
 
 * MIM bottom plates
 * Each met3 plate spans 49,500 um2 at 12.4 aF/um2.
