@@ -10,7 +10,7 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: all deps cosim venv layout layout-png test pulse dnl test_open test_nominal bench corners signoff clean \
-	review-preset review-duty review-loads review-phase review-loss review-junction mismatch crossings
+	review-preset review-duty review-loads review-phase review-loss review-gap review-junction mismatch crossings
 
 all: deps cosim venv layout
 
@@ -88,6 +88,9 @@ review-phase: all
 
 review-loss: all
 	signoff sim $(CONFIG) clock_loss vddl_loss --corner $(CORNERS) --out build/review/loss
+
+review-gap: all
+	signoff sim $(REVIEW) conduction_gap --corner $(CORNERS) --schematic --out build/review/gap
 
 review-junction: all
 	signoff sim $(CONFIG) pulse --corner ff_hot --out build/review/junction

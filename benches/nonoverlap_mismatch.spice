@@ -44,7 +44,7 @@ Csteer steer 0 0.06p
 Cden den 0 0.02p
 Cstb stb 0 0.03p
 
-.tran 20p 420n
+.tran 0.5n 490n
 .save v(s1) v(s1_b) v(s2) v(s2_b) v(s3) v(s3_b) v(s4) v(s4_b) v(rail)
 
 .control
@@ -60,7 +60,7 @@ let s4_b = v(s4_b) / v(rail)
 
 * dead time at each edge, every gate pair at its 50% level
 echo "measuring non-overlap"
-compose edge_time values 220n 270n 320n 370n
+compose edge_time values 320n 370n 420n 470n
 let nonoverlap_min_ns = 1e3
 let nonoverlap_max_ns = -1e3
 let index = 0
@@ -89,17 +89,17 @@ while index < length(edge_time)
   let gap_b = (t_close_b - t_open_b) * 1e9
   let gap_x = (t_close_x - t_open_x) * 1e9
   let gap_xb = (t_close_xb - t_open_xb) * 1e9
-  echo "edge $&edge_time[$&index]: $&gap $&gap_b $&gap_x $&gap_xb ns"
+  echo "edge: $&gap $&gap_b $&gap_x $&gap_xb ns"
   let nonoverlap_min_ns = min(nonoverlap_min_ns, min(min(gap, gap_b), min(gap_x, gap_xb)))
   let nonoverlap_max_ns = max(nonoverlap_max_ns, max(max(gap, gap_b), max(gap_x, gap_xb)))
   let index = index + 1
 end
 
 * phase windows with a 50% clock
-meas tran s1_on when s1=0.5 rise=1 td=315n
-meas tran s1_off when s1=0.5 fall=1 td=315n
-meas tran s2_on when s2=0.5 rise=1 td=265n
-meas tran s2_off when s2=0.5 fall=1 td=265n
+meas tran s1_on when s1=0.5 rise=1 td=415n
+meas tran s1_off when s1=0.5 fall=1 td=415n
+meas tran s2_on when s2=0.5 rise=1 td=365n
+meas tran s2_off when s2=0.5 fall=1 td=365n
 let phase_mismatch_ns = abs((s1_off - s1_on) - (s2_off - s2_on)) * 1e9
 
 echo "results"

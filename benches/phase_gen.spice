@@ -1,79 +1,15 @@
 * Phase generator bench
-.include circuits/phase_gen.spice
-.param vdd=3.6 vddl=1.8 duty=0.5
-.param period=100n high={duty*period}
-
-* supplies, VDDL absent until 250 ns
-Vdd vdd 0 pwl(0 0 20n {vdd})
-Vddl vddl 0 pwl(0 0 250n 0 270n {vddl})
-
-* rail levels for the measurements
-Vrail rail 0 {vdd}
-Vrail_low rail_low 0 {vddl}
-
-* twelve clock cycles from 400 ns, then the clock stops low
-Vclock clock_source 0 pwl(0 0
-+ {400n+0*period} 0 {400.3n+0*period} {vddl} {400n+0*period+high} {vddl} {400.3n+0*period+high} 0
-+ {400n+1*period} 0 {400.3n+1*period} {vddl} {400n+1*period+high} {vddl} {400.3n+1*period+high} 0
-+ {400n+2*period} 0 {400.3n+2*period} {vddl} {400n+2*period+high} {vddl} {400.3n+2*period+high} 0
-+ {400n+3*period} 0 {400.3n+3*period} {vddl} {400n+3*period+high} {vddl} {400.3n+3*period+high} 0
-+ {400n+4*period} 0 {400.3n+4*period} {vddl} {400n+4*period+high} {vddl} {400.3n+4*period+high} 0
-+ {400n+5*period} 0 {400.3n+5*period} {vddl} {400n+5*period+high} {vddl} {400.3n+5*period+high} 0
-+ {400n+6*period} 0 {400.3n+6*period} {vddl} {400n+6*period+high} {vddl} {400.3n+6*period+high} 0
-+ {400n+7*period} 0 {400.3n+7*period} {vddl} {400n+7*period+high} {vddl} {400.3n+7*period+high} 0
-+ {400n+8*period} 0 {400.3n+8*period} {vddl} {400n+8*period+high} {vddl} {400.3n+8*period+high} 0
-+ {400n+9*period} 0 {400.3n+9*period} {vddl} {400n+9*period+high} {vddl} {400.3n+9*period+high} 0
-+ {400n+10*period} 0 {400.3n+10*period} {vddl} {400n+10*period+high} {vddl} {400.3n+10*period+high} 0
-+ {400n+11*period} 0 {400.3n+11*period} {vddl} {400n+11*period+high} {vddl} {400.3n+11*period+high} 0)
-Rclock clock_source clk 100
-
-* mode: short, pre-set at 650 ns, chop at 750 ns, hold at 1250 ns, short at 1350 ns
-Vchop chop_source 0 pwl(0 0 703n 0 703.3n {vdd} 1303n {vdd} 1303.3n 0)
-Vpreset preset_source 0 pwl(0 0 603n 0 603.3n {vdd} 703n {vdd} 703.3n 0 1203n 0 1203.3n {vdd} 1303n {vdd} 1303.3n 0)
-Rchop chop_source chop 1k
-Rpreset preset_source preset 1k
-
-* static controls of a cathodic phase
-Rhs_stim hs_stim 0 1k
-Rhs_ret vdd hs_ret 1k
-Rls_stim vdd ls_stim 1k
-Rls_ret ls_ret 0 1k
-Rsl sl 0 1k
-
-Xphase vdd vddl 0 clk hs_stim hs_ret ls_stim ls_ret sl chop preset
-+ hss_b hsr_b lss lss_b lsr lsr_b slg slg_b s1 s1_b s2 s2_b s3 s3_b s4 s4_b steer den stb rp_b phase_gen
-
-* next-stage loads
-C_s1 s1 0 0.15p
-C_s1_b s1_b 0 0.30p
-C_s2 s2 0 0.15p
-C_s2_b s2_b 0 0.30p
-C_s3 s3 0 0.10p
-C_s3_b s3_b 0 0.20p
-C_s4 s4 0 0.10p
-C_s4_b s4_b 0 0.20p
-C_hss_b hss_b 0 1.0p
-C_hsr_b hsr_b 0 1.0p
-C_lss lss 0 0.2p
-C_lsr lsr 0 0.2p
-C_lss_b lss_b 0 0.4p
-C_lsr_b lsr_b 0 0.4p
-C_slg slg 0 0.1p
-C_slg_b slg_b 0 0.2p
-C_steer steer 0 0.1p
-C_den den 0 0.1p
-C_stb stb 0 0.03p
-C_rp_b rp_b 0 0.1p
-
-.tran 1n 3.3u
-.save v(rail) v(rail_low) v(clk) v(s1) v(s1_b) v(s2) v(s2_b) v(s3) v(s3_b) v(s4) v(s4_b)
-+ v(steer) v(den) v(stb) v(hss_b) v(hsr_b) v(lss) v(lsr) v(slg) i(vdd) i(vddl)
+.include benches/phase_gen_rig.spice
+.save v(rail) v(clk) v(s1) v(s1_b) v(s2) v(s2_b) v(s3) v(s3_b) v(s4) v(s4_b) v(steer) v(den) v(stb)
++ v(hss_b) v(hsr_b) v(lss) v(lss_b) v(lsr) v(lsr_b) v(slg) v(rp_b) v(n) v(xphase.dog)
++ i(vsink_meter)
 
 .control
+set num_threads=1
 run
 
-* normalize to the rails
-let clk_n = v(clk) / v(rail_low)
+* normalize to the rail
+let clk = v(clk)
 let s1 = v(s1) / v(rail)
 let s1_b = v(s1_b) / v(rail)
 let s2 = v(s2) / v(rail)
@@ -85,36 +21,39 @@ let s4_b = v(s4_b) / v(rail)
 let steer = v(steer) / v(rail)
 let den = v(den) / v(rail)
 let stb = v(stb) / v(rail)
-let hsr_b = v(hsr_b) / v(rail)
 let hss_b = v(hss_b) / v(rail)
+let hsr_b = v(hsr_b) / v(rail)
 let lss = v(lss) / v(rail)
+let lss_b = v(lss_b) / v(rail)
+let lsr = v(lsr) / v(rail)
+let lsr_b = v(lsr_b) / v(rail)
 let slg = v(slg) / v(rail)
+let rp_b = v(rp_b) / v(rail)
+let dog = v(xphase.dog) / v(rail)
+let sink_ma = i(vsink_meter) * 1e3
 
 * check the discharge state at power-up with VDDL absent
-echo "checking power-up state"
-meas tran up_den find den at=240n
-meas tran up_s1 find s1 at=240n
-meas tran up_s2 find s2 at=240n
-meas tran up_s3 find s3 at=240n
-meas tran up_s4 find s4 at=240n
-meas tran up_steer find steer at=240n
-meas tran up_hsr_b find hsr_b at=240n
-meas tran up_hss_b find hss_b at=240n
-meas tran up_lss find lss at=240n
-meas tran up_slg find slg at=240n
-let powerup_discharge = (up_den lt 0.1) * (up_s1 lt 0.1) * (up_s2 lt 0.1) * (up_s3 gt 0.9) * (up_s4 gt 0.9) * (up_steer lt 0.1)
-let powerup_discharge = powerup_discharge * (up_hsr_b lt 0.1) * (up_hss_b gt 0.9) * (up_lss lt 0.1) * (up_slg gt 0.9)
+echo "checking the power-up state"
+let up = 0
+foreach gate den s1 s2 steer hsr_b lss lsr
+  meas tran level find $gate at=240n
+  let up = up + (level gt 0.1)
+end
+foreach gate s3 s4 hss_b slg rp_b
+  meas tran level find $gate at=240n
+  let up = up + (level lt 0.9)
+end
+let powerup_discharge = up eq 0
 
-* non-overlap at every chopping edge
-echo "measuring non-overlap"
-compose edge_time values 800n 850n 900n 950n 1000n 1050n 1100n 1150n 1200n
+* dead time at every steady chopping edge of both phases
+echo "measuring the non-overlap"
+compose edge_time values 1600n 1650n 1700n 1750n 1800n 1850n 1900n 1950n 2700n 2750n 2800n
 let nonoverlap_min_ns = 1e3
 let nonoverlap_max_ns = -1e3
 let index = 0
 while index < length(edge_time)
-  let start = edge_time[index] - 10n
-  let rising = (index % 2) eq 0
-  if rising
+  let start = edge_time[index] - 5n
+  if (index % 2) eq 0
     meas tran t_open when s2=0.5 fall=1 td=$&start
     meas tran t_close when s1=0.5 rise=1 td=$&start
     meas tran t_open_b when s2_b=0.5 rise=1 td=$&start
@@ -133,40 +72,66 @@ while index < length(edge_time)
     meas tran t_open_xb when s4_b=0.5 rise=1 td=$&start
     meas tran t_close_xb when s3_b=0.5 fall=1 td=$&start
   end
-  let gap = (t_close - t_open) * 1e9
-  let gap_b = (t_close_b - t_open_b) * 1e9
-  let gap_x = (t_close_x - t_open_x) * 1e9
-  let gap_xb = (t_close_xb - t_open_xb) * 1e9
-  let low = min(min(gap, gap_b), min(gap_x, gap_xb))
-  let high = max(max(gap, gap_b), max(gap_x, gap_xb))
-  let nonoverlap_min_ns = min(low, nonoverlap_min_ns)
-  let nonoverlap_max_ns = max(high, nonoverlap_max_ns)
+  let gaps = vector(4)
+  let gaps[0] = (t_close - t_open) * 1e9
+  let gaps[1] = (t_close_b - t_open_b) * 1e9
+  let gaps[2] = (t_close_x - t_open_x) * 1e9
+  let gaps[3] = (t_close_xb - t_open_xb) * 1e9
+  let nonoverlap_min_ns = min(nonoverlap_min_ns, vecmin(gaps))
+  let nonoverlap_max_ns = max(nonoverlap_max_ns, vecmax(gaps))
   let index = index + 1
 end
 
 * compare the phase windows
-echo "measuring phase windows"
-meas tran s1_on when s1=0.5 rise=1 td=990n
-meas tran s1_off when s1=0.5 fall=1 td=990n
-meas tran s2_on when s2=0.5 rise=1 td=1040n
-meas tran s2_off when s2=0.5 fall=1 td=1040n
+echo "measuring the phase windows"
+meas tran s1_on when s1=0.5 rise=1 td=1695n
+meas tran s1_off when s1=0.5 fall=1 td=1695n
+meas tran s2_on when s2=0.5 rise=1 td=1745n
+meas tran s2_off when s2=0.5 fall=1 td=1745n
 let phase1_ns = (s1_off - s1_on) * 1e9
 let phase2_ns = (s2_off - s2_on) * 1e9
 let phase_mismatch_ns = abs(phase1_ns - phase2_ns)
 
-* check the order at the end of chopping
-echo "measuring the chop to hold order"
-meas tran steer_fall when steer=0.5 fall=1 td=1240n
-meas tran s1_fall when s1=0.5 fall=1 td=1240n
-let steer_lead_ns = (s1_fall - steer_fall) * 1e9
+* lowest N around the chopping edges
+meas tran sink_full avg sink_ma from=1600n to=1990n
+let threshold = 0.1 * sink_full
+meas tran gap_n_min_v min v(n) from=1595n to=1990n
 
-* strobe against the first gate to move at each edge
+* first edge of the phase: S1 opens, then RP opens and the low side closes
+echo "measuring the first edge"
+meas tran first_s1_off when s1=0.5 fall=1 td=1545n
+meas tran first_rp_off when rp_b=0.5 rise=1 td=1545n
+meas tran first_ls_on when lss=0.5 rise=1 td=1545n
+meas tran first_s2_on when s2=0.5 rise=1 td=1545n
+let ls_after_s1_ns = (first_ls_on - first_s1_off) * 1e9
+let rp_lead_ns = (first_ls_on - first_rp_off) * 1e9
+let s2_after_s1_ns = (first_s2_on - first_s1_off) * 1e9
+
+* end of the phase: sink away from N, then S1 and S2 open, then the low side, then S3 and S4 close
+* S1 is the one closed when the hold starts, so S2 must stay open.
+echo "measuring the end of the phase"
+meas tran steer_fall when steer=0.5 fall=1 td=2040n
+meas tran sink_gone when sink_ma=$&threshold fall=1 td=$&steer_fall
+meas tran end_s1_off when s1=0.5 fall=1 td=2140n
+meas tran end_s2_level max s2 from=2140n to=2250n
+meas tran end_ls_off when lss=0.5 fall=1 td=2140n
+meas tran end_s3_on when s3=0.5 rise=1 td=2140n
+meas tran end_s4_on when s4=0.5 rise=1 td=2140n
+let steer_lead_ns = (end_s1_off - steer_fall) * 1e9
+let sink_clear_ns = (end_s1_off - sink_gone) * 1e9
+if end_s2_level gt 0.1
+  let sink_clear_ns = -1
+end
+let end_ls_after_ns = (end_ls_off - end_s1_off) * 1e9
+let end_short_after_ns = (min(end_s3_on, end_s4_on) - end_ls_off) * 1e9
+
+* strobe against the first capacitor-switch gate to move at each edge
 echo "measuring the strobe"
-compose strobe_edge values 650n 750n 800n 850n 900n 950n 1000n 1050n 1100n 1150n 1200n 1250n 1350n
+compose strobe_edge values 1450n 1500n 1550n 1600n 1650n 1700n 1750n 1800n 2000n 2050n 2100n 2150n 2350n 2550n 2650n 2700n 2750n 2800n 2850n
 let strobe_lead_ns = 1e3
 let index = 0
 while index < length(strobe_edge)
-  let start = strobe_edge[index] - 10n
+  let start = strobe_edge[index] - 5n
   let stop = strobe_edge[index] + 30n
   meas tran stb_rise when stb=0.5 rise=1 td=$&start
   let first = 1
@@ -185,30 +150,33 @@ while index < length(strobe_edge)
   end
   let index = index + 1
 end
-meas tran width_rise trig stb val=0.5 rise=1 td=990n targ stb val=0.5 fall=1 td=990n
-meas tran width_fall trig stb val=0.5 rise=1 td=1040n targ stb val=0.5 fall=1 td=1040n
-let strobe_width_ns = width_rise * 1e9
-if abs(width_fall * 1e9 - 3.5) gt abs(strobe_width_ns - 3.5)
-  let strobe_width_ns = width_fall * 1e9
-end
+meas tran strobe_width trig stb val=0.5 rise=1 td=1695n targ stb val=0.5 fall=1 td=1695n
+let strobe_width_ns = strobe_width * 1e9
 
-* stop the clock and time the watchdog
+* stop the clock in the anodic phase and time the watchdog
 echo "measuring the watchdog"
-meas tran den_low min den from=450n to=1560n
-let watchdog_false = den_low lt 0.5
-meas tran last_edge when clk_n=0.5 fall=12
-meas tran den_fall when den=0.5 fall=1 td=1560n
-let watchdog_ns = (den_fall - last_edge) * 1e9
+meas tran dog_running max dog from=600n to=2860n
+let watchdog_false = dog_running gt 0.5
+meas tran dog_fall when den=0.5 fall=1 td=2870n
+let watchdog_ns = (dog_fall - 2850.15n) * 1e9
 
-* supply current while chopping
-meas tran vdd_avg avg i(vdd) from=800n to=1200n
-meas tran vddl_avg avg i(vddl) from=800n to=1200n
-let phase_gen_ua = -(vdd_avg + vddl_avg) * 1e6
+* forced discharge: S2 and LS_RET open before S4 closes
+meas tran dog_s2_off when s2=0.5 fall=1 td=2870n
+meas tran dog_lsr_off when lsr=0.5 fall=1 td=2870n
+meas tran dog_lsr_b_off when lsr_b=0.5 rise=1 td=2870n
+meas tran dog_s4_on when s4=0.5 rise=1 td=2870n
+meas tran dog_s4_b_on when s4_b=0.5 fall=1 td=2870n
+let dog_order_ns = (min(dog_s4_on, dog_s4_b_on) - max(dog_s2_off, max(dog_lsr_off, dog_lsr_b_off))) * 1e9
+let dog_steer_lead_ns = (min(dog_s2_off, dog_lsr_off) - dog_fall) * 1e9
 
 echo "results"
 print powerup_discharge
 print nonoverlap_min_ns nonoverlap_max_ns
 print phase1_ns phase2_ns phase_mismatch_ns
-print steer_lead_ns strobe_lead_ns strobe_width_ns
-print watchdog_ns watchdog_false phase_gen_ua
+print sink_full gap_n_min_v
+print ls_after_s1_ns rp_lead_ns s2_after_s1_ns
+print steer_lead_ns sink_clear_ns end_ls_after_ns end_short_after_ns
+print strobe_lead_ns strobe_width_ns
+print watchdog_ns watchdog_false dog_order_ns dog_steer_lead_ns
 .endc
+.end

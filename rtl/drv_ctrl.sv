@@ -33,11 +33,13 @@ module drv_ctrl (
     REST,
     PRESET_CATHODIC,
     CATHODIC,
+    TAIL_CATHODIC,
     HOLD_CATHODIC,
     OPEN_CATHODIC,
     SWAP_ANODIC,
     PRESET_ANODIC,
     ANODIC,
+    TAIL_ANODIC,
     HOLD_ANODIC,
     OPEN_ANODIC
   } state_t;
@@ -60,13 +62,16 @@ module drv_ctrl (
   logic [3:0] burst_count;
   logic test_last;
   logic low_seen;
-  logic first_decision;
+  logic first_pair;
+  logic comp_fall;
   logic [1:0] target;
 
   wire active = (state == CATHODIC) || (state == ANODIC);
+  wire sampling = active || (state == TAIL_CATHODIC) || (state == TAIL_ANODIC);
   wire test_start = test && !test_last && (state == DISCHARGE) && (test_step == TEST_IDLE);
   wire armed = (armed_count >= ARM_CYCLES);
-  wire second_low = active && !first_decision && comp_low && low_seen;
+  // comp_fall holds the decision of the rising edge, comp_low that of the falling edge
+  wire second_low = sampling && !first_pair && comp_fall && (low_seen || comp_low);
 
   // Pick the target phase: the host's, or the test sequence's
   always_comb begin
@@ -90,14 +95,16 @@ module drv_ctrl (
       end
       PRESET_CATHODIC: if (target == PHASE_CATHODIC) next_state = CATHODIC;
                        else next_state = OPEN_CATHODIC;
-      CATHODIC:        if (target != PHASE_CATHODIC) next_state = HOLD_CATHODIC;
+      CATHODIC:        if (target != PHASE_CATHODIC) next_state = TAIL_CATHODIC;
+      TAIL_CATHODIC:   next_state = HOLD_CATHODIC;
       HOLD_CATHODIC:   next_state = OPEN_CATHODIC;
       OPEN_CATHODIC:   next_state = REST;
       SWAP_ANODIC:     if (target == PHASE_ANODIC) next_state = PRESET_ANODIC;
                        else next_state = REST;
       PRESET_ANODIC:   if (target == PHASE_ANODIC) next_state = ANODIC;
                        else next_state = OPEN_ANODIC;
-      ANODIC:          if (target != PHASE_ANODIC) next_state = HOLD_ANODIC;
+      ANODIC:          if (target != PHASE_ANODIC) next_state = TAIL_ANODIC;
+      TAIL_ANODIC:     next_state = HOLD_ANODIC;
       HOLD_ANODIC:     next_state = OPEN_ANODIC;
       OPEN_ANODIC:     next_state = REST;
       default:         next_state = DISCHARGE;
@@ -118,19 +125,26 @@ module drv_ctrl (
     end
   end
 
-  // Compliance decisions, the first of each phase ignored
+  // Catch the decision taken at the rising edge, which COMP_LOW holds until the falling edge
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) comp_fall <= 1'b0;
+    else comp_fall <= comp_low;
+  end
+
+  // Compliance decisions of both half-periods, two a cycle, the first pair of each phase ignored
+  // The first pair holds the decisions of the pre-set and of the first chopping edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       low_seen <= 1'b0;
-      first_decision <= 1'b1;
+      first_pair <= 1'b1;
       comply_err <= 1'b0;
-    end else if (!active) begin
+    end else if (!sampling) begin
       low_seen <= 1'b0;
-      first_decision <= 1'b1;
+      first_pair <= 1'b1;
       if (state == PRESET_CATHODIC || state == PRESET_ANODIC) comply_err <= 1'b0;
     end else begin
-      first_decision <= 1'b0;
-      low_seen <= !first_decision && comp_low;
+      first_pair <= 1'b0;
+      low_seen <= !first_pair && comp_low;
       if (second_low) comply_err <= 1'b1;
     end
   end
@@ -175,6 +189,9 @@ module drv_ctrl (
   end
 
   // Decode the switches of the coming state: hs_stim hs_ret ls_stim ls_ret sl chop preset
+  // With a low side requested, chop and preset select pre-set (01), chopping (10), chopping with the
+  // sink in its dump (11) or all capacitor switches open (00). Without one, 00 shorts the capacitors
+  // and 01 leaves them open.
   logic [6:0] switches;
   always_comb begin
     case (next_state)
@@ -182,13 +199,15 @@ module drv_ctrl (
       REST:            switches = 7'b0100000;
       PRESET_CATHODIC: switches = 7'b0110001;
       CATHODIC:        switches = 7'b0110010;
-      HOLD_CATHODIC:   switches = 7'b0110011;
-      OPEN_CATHODIC:   switches = 7'b0100011;
+      TAIL_CATHODIC:   switches = 7'b0110011;
+      HOLD_CATHODIC:   switches = 7'b0110000;
+      OPEN_CATHODIC:   switches = 7'b0100001;
       SWAP_ANODIC:     switches = 7'b0000000;
       PRESET_ANODIC:   switches = 7'b1001001;
       ANODIC:          switches = 7'b1001010;
-      HOLD_ANODIC:     switches = 7'b1001011;
-      OPEN_ANODIC:     switches = 7'b0000011;
+      TAIL_ANODIC:     switches = 7'b1001011;
+      HOLD_ANODIC:     switches = 7'b1001000;
+      OPEN_ANODIC:     switches = 7'b0000001;
       default:         switches = 7'b0100100;
     endcase
   end
