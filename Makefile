@@ -33,11 +33,15 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# drawn bridge
-layout: build/layout/hfcs_bridge.gds
+# drawn bridge, and its extracted netlist with the parallel fingers merged for the driver benches
+layout: build/layout/hfcs_bridge.gds build/layout/hfcs_bridge_merged.spice
 
 build/layout/hfcs_bridge.gds: layout/hfcs_bridge.py
 	$(PYTHON_EXE) layout/hfcs_bridge.py
+
+build/layout/hfcs_bridge_merged.spice: build/layout/hfcs_bridge.gds layout/merge_fingers.py
+	signoff extract signoff/bridge.toml hfcs_bridge
+	$(PYTHON_SYSTEM) layout/merge_fingers.py build/extracted/hfcs_bridge.spice $@
 
 # layout picture for the docs, committed
 layout-png: build/layout/hfcs_bridge.gds

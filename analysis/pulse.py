@@ -82,14 +82,16 @@ def figures(table, vdd, load_ohm, setting_ma, controller_ua):
         first = max(first, flatness(time, current, start, edges[0], [], setting))
         chop = max(chop, flatness(time, current, edges[0] - EDGE_GUARD, end, edges, setting))
 
-        # largest rise of N above either capacitor's switch side while chopping
+        # largest forward bias of a capacitor-switch junction: the n-wells sit on X and S1, S2 on the substrate
         inside = (time > start) & (time < end)
-        for plate in ("v(xdut.p1)", "v(xdut.p2)"):
-            junction = max(junction, float(np.max(table["v(xdut.n)"][inside] - table[plate][inside])))
+        x = table["v(xdut.x)"][inside]
+        for node in ("v(xdut.n)", "v(xdut.p1)", "v(xdut.p2)"):
+            junction = max(junction, float(np.max(table[node][inside] - x)))
+        junction = max(junction, float(np.max(-table["v(xdut.n)"][inside])))
     result["flatness_first_pct"] = first
     result["flatness_chop_pct"] = chop
     result["flatness_pct"] = max(first, chop)
-    result["n_above_plate_v"] = junction
+    result["junction_forward_v"] = junction
 
     # blocking capacitor swing
     swing_1 = np.abs(table["v(xdut.x)"] - table["v(xdut.p1)"])

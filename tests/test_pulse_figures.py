@@ -36,9 +36,8 @@ def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_err
         "v(load_mid)": np.full_like(time, 2.0),
         "v(xdut.x)": np.full_like(time, 1.9),
         "v(xdut.p1)": 1.9 - 0.5 * ramp,
-        "v(xdut.p2)": 1.9 + 0.55 * ramp,
-        "v(xdut.n)": np.where(step(time, first[0] + 4.02e-6, first[0] + 4.022e-6, 1) > 0,
-                              1.9 - 0.5 * ramp + junction_spike, 1.3),
+        "v(xdut.p2)": 1.9 - 0.55 * ramp,
+        "v(xdut.n)": np.where(step(time, first[0] + 4.02e-6, first[0] + 4.022e-6, 1) > 0, 1.9 + junction_spike, 1.3),
         "v(xdut.steer)": step(time, *first, VDD) + step(time, *second, VDD) + step(time, 50e-9, 100e-9, VDD * glitch),
         "v(xdut.s1)": chopping,
         "v(xdut.lss)": step(time, first[0] - 200e-9, first[1] + 200e-9, VDD),
@@ -97,10 +96,11 @@ def test_first_edge_and_chopping_apart(tmp_path, first_error, chop_error):
     assert result["flatness_pct"] == pytest.approx(max(first_error, chop_error) * 100, abs=0.1)
 
 
-def test_junction_spike(tmp_path):
-    print("N rising 0.4 V above P1 for 2 ns")
-    result = measure(tmp_path, junction_spike=0.4)
-    assert result["n_above_plate_v"] == pytest.approx(0.4, abs=0.02)
+@pytest.mark.parametrize("spike", [0.4, 0.1])
+def test_junction_spike(tmp_path, spike):
+    print(f"N rising {spike} V above X for 2 ns")
+    result = measure(tmp_path, junction_spike=spike)
+    assert result["junction_forward_v"] == pytest.approx(spike, abs=0.02)
 
 
 def test_load_from_environment(tmp_path, monkeypatch):

@@ -1,0 +1,135 @@
+# Finger merge for the extracted bridge
+"""Merge the parallel fingers and capacitor units of Magic's extracted bridge.
+
+Magic writes each transistor finger and each MIM unit as its own instance, which made the whole-driver
+decks about twice as slow. Fingers with the same model, size and nets become one kit instance with
+m = mult = N and the mean junction area and perimeter of a finger, and a unit whose two plates are the
+same net (a dummy) is dropped. Wiring capacitors are kept as they are.
+"""
+
+import argparse
+import sys
+from collections import OrderedDict
+
+MOS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
+CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
+RESISTOR = "sky130_fd_pr__res_high_po"
+JUNCTIONS = ("ad", "as", "pd", "ps")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def parameters(words):
+    values = OrderedDict()
+    for word in words:
+        name, equals, value = word.partition("=")
+        if not equals:
+            raise NetlistError(f"{word!r} is not a name=value parameter")
+        values[name.lower()] = value
+    return values
+
+
+def number(text):
+    try:
+        return float(text)
+    except ValueError:
+        raise NetlistError(f"{text!r} is not a plain number") from None
+
+
+def merge(lines):
+    """The merged netlist's lines, and how many instances went in and came out."""
+    header, groups, others, footer = [], OrderedDict(), [], []
+    inside = False
+    read = 0
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            (others if inside else header).append(line)
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if inside:
+                raise NetlistError("a second .subckt inside the first")
+            inside = True
+            header.append(line)
+            continue
+        if keyword == ".ends":
+            if not inside:
+                raise NetlistError(".ends without .subckt")
+            inside = False
+            footer.append(line)
+            continue
+        if not inside:
+            raise NetlistError(f"a line outside the subcircuit: {line.strip()}")
+        if keyword.startswith("x"):
+            model_index = next((i for i, word in enumerate(words) if word in MOS + (CAPACITOR,)), None)
+            if model_index is None:
+                if any(word.startswith(RESISTOR) for word in words[1:]):
+                    read += 1
+                    others.append(line)
+                    continue
+                raise NetlistError(f"unknown device: {line.strip()}")
+            read += 1
+            model = words[model_index]
+            nets = words[1:model_index]
+            values = parameters(words[model_index + 1:])
+            if model == CAPACITOR:
+                if len(nets) != 2:
+                    raise NetlistError(f"a capacitor with {len(nets)} nets: {line.strip()}")
+                if nets[0] == nets[1]:
+                    continue
+                key = (model, tuple(nets), values["w"], values["l"])
+                groups.setdefault(key, []).append({})
+                continue
+            if len(nets) != 4:
+                raise NetlistError(f"a transistor with {len(nets)} nets: {line.strip()}")
+            drain, gate, source, body = nets
+            junction = {name: number(values[name]) for name in JUNCTIONS}
+
+            # Put the lower-named diffusion first, swapping its junctions with it, since the device is symmetric.
+            if source < drain:
+                drain, source = source, drain
+                junction = {"ad": junction["as"], "as": junction["ad"], "pd": junction["ps"], "ps": junction["pd"]}
+            key = (model, (drain, gate, source, body), values["w"], values["l"])
+            groups.setdefault(key, []).append(junction)
+            continue
+        if keyword.startswith("c"):
+            others.append(line)
+            continue
+        raise NetlistError(f"unknown element: {line.strip()}")
+    if inside or not footer:
+        raise NetlistError("the subcircuit is not closed")
+
+    body = []
+    for index, ((model, nets, width, length), fingers) in enumerate(groups.items()):
+        count = len(fingers)
+        text = f"X{index} {' '.join(nets)} {model} w={width} l={length}"
+        if model != CAPACITOR:
+            text += "".join(f" {name}={sum(f[name] for f in fingers) / count:.6g}" for name in JUNCTIONS)
+        body.append(f"{text} m={count} mult={count}\n")
+    kept = sum(1 for line in others if line.split()[0].lower().startswith("x"))
+    return header + body + others + footer, read, len(groups) + kept
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("source", help="netlist written by signoff extract")
+    parser.add_argument("target", help="merged netlist to write")
+    args = parser.parse_args()
+    print(f"merging the fingers of {args.source}")
+    try:
+        with open(args.source) as handle:
+            lines, read, written = merge(handle.readlines())
+    except (OSError, NetlistError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+    with open(args.target, "w") as handle:
+        handle.write(f"* merged from {args.source} by layout/merge_fingers.py\n")
+        handle.writelines(lines)
+    print(f"{read} instances became {written}, written to {args.target}")
+
+
+if __name__ == "__main__":
+    main()
