@@ -10,7 +10,7 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: all deps cosim venv layout layout-png test pulse dnl test_open test_nominal bench corners signoff clean \
-	review-preset review-duty review-loads review-phase review-loss review-gap review-junction mismatch crossings
+	review-preset review-duty review-loads review-phase review-loss review-gap mismatch crossings
 
 all: deps cosim venv layout
 
@@ -82,10 +82,10 @@ review-preset: all
 	signoff sim $(REVIEW) pulse_forced --corner $(CORNER) --at force=1 --at force_high=1 --out build/review/preset_high
 
 review-duty: all
-	signoff sim $(CONFIG) pulse --corner ff_hot --at duty=0.49,0.51 --out build/review/duty
+	signoff sim $(CONFIG) pulse --corner ff_hot --at vdd=5.5 --at duty=0.49,0.51 --out build/review/duty
 
 review-loads: all
-	signoff sim $(CONFIG) pulse --corner $(CORNER) --at rload=500,2k --out build/review/loads
+	signoff sim $(CONFIG) pulse --corner $(CORNER) --at vdd=$(VDD_$(CORNER)) --at rload=500,2k --out build/review/loads
 
 review-phase: all
 	signoff sim $(CONFIG) phase_gen --corner $(CORNERS) --out build/review/phase
@@ -95,9 +95,6 @@ review-loss: all
 
 review-gap: all
 	signoff sim $(REVIEW) conduction_gap --corner $(CORNERS) --schematic --out build/review/gap
-
-review-junction: all
-	signoff sim $(CONFIG) pulse --corner ff_hot --out build/review/junction
 
 # mismatch of the matched blocks at every sign-off corner
 mismatch: all

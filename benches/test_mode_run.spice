@@ -6,10 +6,10 @@ rphase1 phase1 0 1k
 rphase0 phase0 0 1k
 
 * test request between two clock edges
-.param test_at=1.52u
+.param test_at=0.52u
 
 .save v(clk) v(test) v(test_open) v(test_done) v(comply_err) v(xdut.n)
-.tran 1n 5.6u 0 4n
+.tran 1n 4.3u 0 4n
 .control
 set wr_singlescale
 set wr_vecnames
