@@ -10,7 +10,7 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: all deps cosim venv layout layout-png test pulse dnl test_open test_nominal bench corners signoff clean \
-	review-preset review-duty review-loads review-phase review-loss review-gap mismatch crossings
+	review-preset review-duty review-loads review-phase review-loss review-first-edge review-gap mismatch crossings
 
 all: deps cosim venv layout
 
@@ -92,6 +92,10 @@ review-phase: all
 
 review-loss: all
 	signoff sim $(CONFIG) clock_loss vddl_loss --corner $(CORNERS) --out build/review/loss
+
+review-first-edge: all
+	signoff sim $(REVIEW) first_edge --corner $(CORNERS) --schematic --out build/review/first_edge
+	signoff sim $(REVIEW) first_edge --corner tt --at rload=500,1.5k,2k --schematic --out build/review/first_edge_loads
 
 review-gap: all
 	signoff sim $(REVIEW) conduction_gap --corner $(CORNERS) --schematic --out build/review/gap

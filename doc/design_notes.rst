@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was built, with its cause and the fix.
-Where a figure is quoted, the run that gave it is named.
+Each entry is a failure met while the driver was built, with its cause and the fix.
+Where a figure is quoted, the run that gave it is named. Runs marked "while
+designing" were ``signoff sim`` runs of one bench at one corner in a scratch
+folder, which is not kept.
 
 Controller in the simulator
 ---------------------------
@@ -75,6 +77,28 @@ S1 worst point above X
    ss_cold there (hfcs_bridge bench at ss_cold). The PMOS was widened from 12 to 20 fingers (52.5 Ohm, hfcs_bridge
    bench at ss_cold).
 
+S1 and S2 junctions forward-biased after each edge (R21)
+   Just after each falling CLK edge S2 joins N to P2 while P1 still waits for S3,
+   so N rose 0.34 to 0.47 V above P1, across S1's p-well and its PMOS source
+   junction, which were tied to N and to P1. The NMOS of S1 and S2 now sit in the
+   substrate and their PMOS n-wells are tied to X, so no junction joins N to P1 or
+   P2. The largest forward bias of any capacitor-switch junction is now 56 mV at
+   ff_hot on the first-edge design deck and under 0.1 mV at every corner in the
+   pulse bench on the extracted bridge (junction_forward_v, while designing).
+
+S1 too weak with its new well tie
+   With its n-well on X the PMOS of S1 sees body effect, and r_s1 rose to 89.9
+   Ohm at ss_cold (hfcs_bridge bench at ss_cold, while designing). S1_P and S2_P
+   went from 20 to 36 fingers, which gives 53.0 Ohm.
+
+Kit well diode at zero bias
+   The kit's p-well to deep n-well diode, placed in the estimates from P1 to X,
+   sits near zero bias and made the first edge depend on the integrator: +6.4% at
+   10 ns with trapezoidal steps of 50 ps and +1.7% with gear at 10 ps, with
+   wiggles of 4% (first-edge deck at tt, while designing). The estimate writes
+   those junctions as capacitances to the fixed rail, and the integrators then
+   agree within 0.02%.
+
 Comparator kickback
    With 2 um by 1 um input devices one decision moved N by 15.1 mV at ff_hot
    (comply_comp bench at ff_hot on the first sizes).
@@ -117,10 +141,28 @@ Watchdog not fired at power-up
    capacitor from the timing node to VDD fixed it.
 
 Non-overlap too long at ss_cold
-   The interlock first gave 1.14 ns at ss_cold. Putting the late-arriving inputs at
-   the top of the interlock gate's stack and widening it brought it to 0.97 ns,
-   still over the 0.9 ns limit (phase_gen bench at ss_cold). The remaining skew is
-   between Sk and Sk_B, which the interlock senses. It stays open.
+   The first cut's interlock gave 0.97 ns at ss_cold against the 0.9 ns limit,
+   from the skew between Sk and Sk_B. The hand-written phase_gen lets every switch
+   get its closing request early from one fast clock edge and leaves the dead time
+   to the interlocks alone. Its first sizing still gave 0.90 to 1.01 ns at
+   ss_cold, and the interlocks and drivers were widened. When S1_P and S2_P grew to
+   36 fingers the dead time rose from 0.70 to 0.77 ns, and the S1_B and S2_B
+   drivers went from 12/24 to 18/36 and those of S3 and S4 from 8/16 to 10/20
+   (phase_gen bench at ss_cold, while designing). The row is now met at every
+   corner and under mismatch.
+
+Ports shorted to internal nets
+   ngspice ignores case, so internal nets named ``preset`` and ``steer`` were the
+   ports PRESET and STEER, and the mode flops fought the ports. The internal
+   nets end in ``_mode``.
+
+Watchdog reset and flop start-up
+   An odd number of inverters on the watchdog's late signal inverted the reset,
+   so the mode register never cleared. The reset also cleared only the slave
+   latch, so a flop released while its clock was high came out as 1 and the bridge
+   started chopping when VDDL came up. The master now resets through a NAND, and
+   the release waits for two clock edges, because VDDL rising with CLK absent gives
+   a single strobe edge (phase_gen bench at tt, while designing).
 
 Strobe timing
    The strobe was 6.4 ns wide at ss_cold and led the gates by only 0.47 ns at
@@ -138,35 +180,76 @@ Shifter outputs shorted to their inputs
    before the loss). The shifted nets now end in ``_shifted``.
 
 Load current slow at the first edge of a phase
-   The first cut misses load_flatness by its first edge alone. At the start of a
-   phase X, the pin, P1, P2 and N start at the electrode's idle voltage and must
-   fall by about 1.05 V before the load carries its current. The capacitance
-   that moves is about 6 pF against the 4 pF budget, and the gate feedthrough of
-   the first chopping edge lifts X and N by about 0.2 V, which delays the start by
-   about 2 ns. The load current is 18% low 10 ns after the first edge at tt. With
-   the first 20 ns of each phase left out instead of 10 ns, the worst error is
-   6.3% at tt, 7.1% at ss_cold and 6.1% at ff_hot, and with 50 ns left out it is
-   3.7%, 3.3% and 4.8% (the pulse tables of ``make review-preset`` at tt and of
-   the pulse bench at ss_cold and ff_hot, measured again with the longer start
-   guard). The fix belongs to the next round of the design: less junction area
-   on X and N, the p-well junctions counted, and a pre-set level closer to the
-   operating point. The row stays pending.
+   The first cut missed load_flatness by its first edge alone: X, the pin, P1, P2
+   and N had to fall about 1.05 V before the load carried its current, and the
+   load current was 18% low 10 ns after the first edge at tt. A pre-set cycle now
+   steers the DAC into N through S1 and S3 while the low side is open and the
+   replica RREP holds X at the level the load will hold. A placeholder replica
+   (res_high_po 2 by 7, RP of 2 fingers) set X 0.26 V low and read +5.2% at 10 ns
+   (first-edge deck at tt, while designing). RREP of 2.85 by 9.5 (1.23 kOhm at tt)
+   and RP of 8 fingers read -0.79% (tt), +1.45% (ss_cold) and -0.54% (ff_hot) on
+   the first-edge deck, and the pulse bench on the extracted bridge reads 3.1%,
+   7.2% and 3.1% after the first edge (flatness_first_pct, while designing). RP
+   opening late against the low side costs about 3.3 points a nanosecond.
+
+Forced-start fixture broke the solver
+   With KLU and 4 ns steps the pulse bench stopped at 140 ns with "timestep too
+   small" on the low-side gate (pulse bench at tt, twice). Without KLU, without the
+   4 ns step or without the review fixture's ideal switches (off at 1 TOhm) it ran.
+   The fixture now lives in its own review deck, pulse_forced, outside the
+   sign-off.
 
 Pulse bench run time
-   The pulse bench first took about 18 minutes at tt against a 6 minute budget,
-   and the first full sign-off run lost every pulse run to its 20 minute time-out
-   while the other benches shared the cores. The circuit has about 4,100
-   equations, an iteration costs about 1.9 ms, and the chopping needs about 280
-   accepted steps a clock period (4.5 us slice of the clock_loss deck at tt,
-   12,478 accepted and 3,827 rejected points). A relative tolerance of 3e-3 in
-   the whole-driver rig cut a 2.5 us slice from 78 s to 59 s, and the timeline
-   was shortened to 24.8 us. The bench now takes 644 s at tt in CI, still over
-   the budget, and its time-out is 90 minutes.
+   The pulse bench first took about 18 minutes at tt against a 6 minute budget.
+   The circuit has about 4,100 equations, and the chopping needs about 200
+   accepted steps a clock period. These attempts were recorded:
+
+   1. A relative tolerance of 3e-3 cut a 2.5 us slice of the first cut from 78 s
+      to 59 s, and the bench took 644 s at tt in CI.
+   2. KLU cut a 3.1 us slice of the overhead deck from 79 s to 62 s, and steps of
+      up to 4 ns between edges took a pulse from 9.8 to 8.6 minutes, both on the
+      first-cut circuit. A 10 ns limit was slower.
+   3. Magic writes each finger and MIM unit of the bridge as its own instance, 456
+      in all, and the pulse on that netlist took 15.3 minutes. The driver benches
+      now simulate the same extraction with parallel fingers merged into 20
+      instances (``layout/merge_fingers.py``), which took 11.2 to 11.7 minutes a
+      pulse, with flatness within 0.31 points and currents within 0.1%.
+   4. A relative tolerance of 6e-3 saved no time on the overhead deck, and 1e-2
+      saved 42% but moved the overhead by 2.5 uA, so 3e-3 stays.
+
+   One pulse run stays over the 6 minutes of the plan, and it is listed as open.
+   The whole CI stays within its 120 CPU-minutes (README).
+
+Flatness windows of the pulse script
+   With steps of up to 4 ns the 30 ns between a phase's first two edges holds
+   only about 7 points, and the script asked for 10, so it failed on the pulse at
+   tt. It now asks for 5.
 
 STEER pulse before reset
-   At power-up the retiming flops of phase_gen start in any state, and the first
-   clock edge clears the watchdog before the first falling edge has clocked the
-   controller's reset state in. STEER was high for 50 ns before reset in the pulse
-   bench at tt. No code bit is selected then, so no current flows, but the pulse
-   script counts such pulses (steer_glitches) and measures only windows of 1 us or
-   more.
+   At power-up the first cut's retiming flops started in any state, and STEER was
+   high for 50 ns before reset in the pulse bench at tt. The hand-written
+   phase_gen resets its mode register from the watchdog and derives DEN from SL,
+   and the pulse bench counts no such pulse (steer_glitches 0 at every corner,
+   while designing).
+
+Layout
+------
+
+Bridge wells changed under the layout
+   LVS failed on the bodies of S1 and S2 when their well ties moved. The layout
+   script now draws every well and tap from the body column of its device table,
+   so a change of tie is one edit.
+
+Via cuts off size
+   KLayout reported via2 and via4 cuts of 0.195 and 0.805 um, because each corner
+   was snapped to the grid from an off-grid centre. The script snaps a cut's origin
+   and adds its exact size.
+
+Metal stubs too close on narrow devices
+   On SL and RP the two met3 stubs at the quarters of the device came 0.15 um
+   apart. Devices narrower than four stub widths put their stubs at the ends.
+
+Coupling of the top-plate straps
+   With 22 um met4 straps over the MIM top plates, Magic reported 3.43 pF from P1
+   and P2 to X beside the MIMs themselves, since it counts met4 over capm as
+   coupling to the plate below. Straps of 4 um bring it to 0.91 pF.
