@@ -19,6 +19,10 @@ XPRE_TH PRE_TH VTH PTAIL VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11
 XLOAD_N PRE_N PRE_N VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLOAD_TH PRE_TH PRE_TH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Bleeds of a quarter unit pull a starved output down, because cold diode loads alone let it hang for several decisions.
+XBLEED_N PRE_N VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=7.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XBLEED_TH PRE_TH VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.8 l=7.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
 * PMOS-input latch, evaluates while STB is high
 * The preamplifier inverts, so the latch side of N reads PRE_TH.
 XTAIL TAIL STB_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

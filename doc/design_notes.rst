@@ -116,14 +116,23 @@ Comparator offset under mismatch
    sweep of the preamplifier at ff_hot). Inputs of 40/1 near weak inversion on
    1/8 diode loads give a gain of 9.5, and the 30 samples read 1.4 to 13.5 mV at
    ff_hot, with the kick on N at 1.9 mV (``signoff sim`` of the comply_comp
-   bench at ff_hot with its 30 samples). The preamplifier also keeps the latch's
+   bench at ff_hot with its 30 samples, without the bleeds of the next entry). The preamplifier also keeps the latch's
    kick off N and VTH.
+
+Comparator offset high at ss_cold without bleeds
+   Without the quarter-unit bleeds on the preamplifier's outputs, ss_cold read
+   17.3 mV without mismatch and up to 29.3 mV over 30 samples, because the cold
+   diode loads let a starved output hang for several decisions of the ramp
+   (``make mismatch``, first run). With the bleeds the 90 samples at tt, ss_cold
+   and ff_hot read 0.86 to 13.0 mV, and the three corners without mismatch 0.88
+   to 1.53 mV (``signoff sim`` of the comply_comp bench at the three corners with
+   30 samples).
 
 Comparator late after a full-swing step
    After N steps from a rail to 60 mV past VTH, the first decision is one strobe
    late (decision_ns near 51 ns at every corner), because the starved side of the
    preamplifier must recover from its rail. Quarter-unit bleeds on both outputs
-   did not remove it, so they were left out. In the driver N moves that far only at a phase's first
+   did not remove it. In the driver N moves that far only at a phase's first
    edge, whose decision the controller ignores, and in steady chopping N ramps
    for 50 ns into each decision.
 
