@@ -3,8 +3,8 @@ Design review
 
 The plan of the driver was reviewed twice before design work by reviewers who had
 no part in it. They worked concrete cases through it and reported only faults that
-they could show. The table keeps each finding, the fix taken into the design and
-the test or run that covers it. The figures quoted in the last column are in the
+they could show. The first table keeps each finding, the fix taken into the design
+and the test or run that covers it. The figures quoted in the last column are in the
 results table of the README, each with the run that made it.
 
 .. list-table::
@@ -113,3 +113,104 @@ results table of the README, each with the run that made it.
      - overhead_ua adds the 20 uA controller budget as a stated estimate
        until the routed controller's power is known.
      - pulse bench controller_estimate_ua; the routed power is pending
+
+Review of the first cut
+-----------------------
+
+The first cut was then read as a design review reads it: every netlist, bench and
+document, and the waveforms of its sign-off run at each corner. The revised plan
+went through one more independent review by reading and arithmetic. The second
+table keeps those findings. Figures named as rows come from the sign-off run that
+the README names. The others come from the review runs in ``doc/review_runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R12
+     - About 5.2 pF at X, P1, P2, N and the pin had to fall 1.05 V at a phase's
+       first edge, so the load current was 17.9% (tt) to 22.2% (ss_cold) low
+       10 ns after it.
+     - serious
+     - The pre-set steers the DAC into N through S1 and S3 with the low side
+       open, while RP and the replica RREP hold X where the load will hold it.
+       At the first edge S1 opens, then RP opens and the low side closes.
+     - row load_flatness on the extracted bridge at every corner, with
+       flatness_first_pct printed apart; row low_side_after_s1; the first-edge
+       design deck at 500 Ohm, 1 kOhm and 2 kOhm. Met: load_flatness 3.36% (tt), 6.52% (ss_cold) and 4.65% (ff_hot), of which 3.36, 6.52 and 3.11% after the first edge; the low side closes 0.89 to 1.32 ns after S1 is off. The deck reads -0.79 to +1.45% 10 ns after the first edge on 1 kOhm, +6.2% on 500 Ohm and -25.6% on 2 kOhm, which the README states.
+   * - R13
+     - STEER led S1 by 0.6 to 1.0 ns at a phase end while the sink current takes
+       0.9 to 2.9 ns to fall, so S1 and S2 opened with about 1 mA still on N.
+     - serious
+     - The DAC steers to its dump and chopping goes on for one more cycle before
+       S1 and S2 open.
+     - row phase_end_sink_clear (phase_gen bench with dac_sink as STEER's load,
+       every corner). Met: the sink is under 10% 95.2 to 98.8 ns before S1 or S2 opens.
+   * - R14
+     - The watchdog closed S3 and S4 directly, past the interlock.
+     - minor
+     - The forced discharge goes through the same interlocks.
+     - row forced_discharge_order; rows clock_loss_discharge and
+       vddl_loss_discharge. Met: S4 closes 1.04 to 1.57 ns after S2 and LS_RET are off, and the electrodes are shorted 354 to 1059 ns after the loss.
+   * - R15
+     - One decision kicked VTH by about 100 mV, and the offset against the real
+       VTH was 60 to 78 mV at ff_hot against the 30 mV row.
+     - serious
+     - VTH carries 5.5 pF of MIM, a preamplifier keeps the latch's kick off N
+       and VTH, and the bench takes VTH from ref_mirror and judges the offset
+       against its undisturbed level.
+     - rows comparator_offset and comparator_kickback at every corner,
+       comparator_offset_mismatch with 30 samples at ff_hot. Met: offset 0.88 to 1.53 mV and kickback 0.40 to 1.97 mV over the corners, and up to 11.96 mV over the 30 samples.
+   * - R16
+     - The controller read only the decision at the rising CLK edge, so C2's
+       headroom was never checked.
+     - minor
+     - The controller also captures COMP_LOW at the falling edge and checks both
+       decisions of a cycle.
+     - rows test_open and test_nominal at every corner; the controller's own
+       bench with one ramp too deep comes with the controller's self-checking
+       bench, which is listed as open. Met: the open is flagged in 5 cycles and the nominal load raises no flag at 3.0 V, at every corner.
+   * - R17
+     - A longer arm cannot be taken in the electrode test without missing the
+       10-cycle limit, so the bias residue stays in the test's first microsecond.
+     - minor
+     - The two-cycle arm stays.
+     - rows test_nominal at 3.0 V and test_open at every corner. Met at every corner (5 cycles, no false flag).
+   * - R18
+     - phase_gen was 285 flat transistors off the 5 nm grid, with two devices
+       that never conduct.
+     - serious
+     - phase_gen is written by hand from leaf cells, on grid, with no dead
+       devices.
+     - the phase_gen bench's rows at every corner and under mismatch
+       (nonoverlap_max_mismatch at ss_cold, nonoverlap_min_mismatch at
+       ff_hot, 30 samples each). Met: non-overlap 0.49 to 0.75 ns over the corners and 0.455 to 0.773 ns under mismatch, and every other phase_gen row met.
+   * - R19
+     - The non-overlap was read at 50% of VDD, while the conduction gap at
+       ss_cold was 1.2 to 1.4 ns and N fell to 0.50 V in it.
+     - minor
+     - The gap and the lowest N are measured with the bridge as the load.
+     - row conduction_gap_n (lowest N, extracted bridge, every corner);
+       ``make review-gap``, the gap from the switches' channel currents on the
+       schematic bridge. Met: the lowest N is 0.99 V at ss_cold; on the schematic the gap is 0.44 to 0.70 ns and N stays at 0.896 V or more.
+   * - R20
+     - CI took 176 CPU-minutes, over the 120 that a 2-core machine allows.
+     - serious
+     - DNL from operating points, the fault on a 2-second bench, short decks for
+       the overhead at code 1 and the loss rows, KLU and 4 ns steps, and the
+       extracted bridge's fingers merged.
+     - the CPU time of every sign-off run, printed by ``.ci/run`` and recorded in
+       the README. Met: 106 CPU-minutes in the CI run that the README names. One pulse run stays at about 12 minutes against the 6 of the plan, which is listed as open.
+   * - R21
+     - After each edge N rose 0.34 to 0.47 V above the waiting P1 or P2,
+       forward-biasing junctions of S1 and S2.
+     - minor
+     - S1 and S2 sit in the substrate with their n-wells on X, so no junction
+       joins N to P1 or P2.
+     - pulse bench junction_forward_v on the extracted bridge at every corner.
+       Met: under 0.1 mV at every corner.

@@ -1,97 +1,217 @@
 Review runs
 ===========
 
-These runs cover the serious findings of the design review. Each was run with the
-make target named in its heading on the schematic (first cut, every analog block as
-transistors, controller RTL in Icarus). Misses are kept as they came out.
+These runs cover the findings of the design reviews and the crossings of the
+specification's ranges. Each was run with the make target named in its heading,
+with the bridge drawn and its extraction simulated unless the heading says
+schematic, every other analog block as transistors and the controller RTL in
+Icarus. Misses are kept as they came out. Runs that belong to the sign-off
+(``make review-phase`` and ``make review-loss``) give the same figures as the CI
+run that the README names, and their tables quote that run.
 
-Non-overlap and edge order at every corner (R4, R5, R8)
--------------------------------------------------------
+First edge of a phase (R12)
+---------------------------
 
-``make review-phase``, phase_gen bench at tt, ss_cold and ff_hot.
+``make review-first-edge``, the first-edge deck on the schematic bridge with the
+estimated junctions and plates. It drives the bridge, the sink and the reference
+from sources with 0.4 ns edges in phase_gen's order and prints the load-current
+error after the first edge of a cathodic phase and after later chopping edges.
 
-=====================  =====  =======  ======  ===============
-Figure                 tt     ss_cold  ff_hot  Limit
-=====================  =====  =======  ======  ===============
-nonoverlap_min_ns      0.683  0.817    0.311   at least 0.3
-nonoverlap_max_ns      0.714  0.973    0.542   at most 0.9
-phase_mismatch_ns      0.21   0.306    0.12    at most 0.5
-steer_lead_ns          0.769  0.959    0.587   above 0
-strobe_lead_ns         0.835  1.031    0.571   at least 0.5
-watchdog_ns            696    1076     370     300 to 1500
-watchdog_false         0      0        0       0
-powerup_discharge      1      1        1       1
-=====================  =====  =======  ======  ===============
+===============================  ======  =======  ======
+Figure                           tt      ss_cold  ff_hot
+===============================  ======  =======  ======
+error 10 ns after first edge     -0.79%  +1.45%   -0.54%
+error 20 ns after first edge     -2.00%  -1.28%   -1.41%
+error 10 ns after a later edge   2.16%   1.78%    3.54%
+X at the pre-set (V)             2.305   1.564    4.347
+X while chopping (V)             2.536   1.919    4.444
+===============================  ======  =======  ======
 
-The non-overlap is 0.973 ns at ss_cold, over its 0.9 ns limit. It stays pending.
+The same deck at tt with other loads shows how far the replica stands for the
+electrode. The specification's row is taken at the 1 kOhm bench load.
 
-Clock or logic supply lost in a cathodic phase (R3)
----------------------------------------------------
+===============================  =======  ========  =======
+Figure                           500 Ohm  1.5 kOhm  2 kOhm
+===============================  =======  ========  =======
+error 10 ns after first edge     +6.18%   -13.99%   -25.56%
+error 20 ns after first edge     -1.64%   -6.89%    -13.85%
+===============================  =======  ========  =======
 
-``make review-loss``, clock_loss and vddl_loss benches at tt, ss_cold and ff_hot.
-The loss comes 3 us into a full-scale cathodic phase, and the figure is the time
-from the loss until the electrode gap stays under 20 mV.
+Whole pulse on other loads (R12)
+--------------------------------
 
-=================  ======  =======  ======  =============
-Bench              tt      ss_cold  ff_hot  Limit
-=================  ======  =======  ======  =============
-clock_loss (ns)    682.9   1063.8   356.0   at most 2000
-vddl_loss (ns)     682.9   1063.8   356.0   at most 2000
-=================  ======  =======  ======  =============
+``make review-loads``, the pulse bench at tt with 500 Ohm and 2 kOhm in series
+with the 1 uF.
 
-The two cases give the same times because without VDDL the clock input buffer of
-phase_gen passes no edge, so both start the watchdog at the same last edge.
+==================  =======  =======  ============
+Figure              500 Ohm  2 kOhm   Limit
+==================  =======  =======  ============
+cathodic_ma         1.0052   1.0028   0.95 to 1.05
+flatness_first_pct  7.13     23.29
+flatness_chop_pct   2.83     3.11
+flatness_pct        7.13     23.29    at most 10
+cap_swing_v         0.501    0.499    at most 0.6
+==================  =======  =======  ============
+
+With 2 kOhm the load current is 23% low 10 ns after each phase's first edge,
+because the pin side then settles with twice the resistance and the replica
+stands for 1 kOhm. The load is outside the specification's bench load, and the
+datasheet must state it.
 
 Phase start from a forced level (R2)
 ------------------------------------
 
-``make review-preset``, the pulse bench at tt with X and N pulled through 100 Ohm to
-ground, then to VDD, in the 450 ns before each pre-set. X and N read 0.000 V and
-3.600 V at the end of the forcing, so the fixture acts.
+``make review-preset``, the review deck pulse_forced at tt with X and N pulled
+through 100 Ohm to ground, then to VDD, in the 450 ns before each pre-set.
 
-==============  ========  ========  =============
-Figure          ground    VDD       Limit
-==============  ========  ========  =============
-cathodic_ma     1.0034    1.0034    0.95 to 1.05
-anodic_ma       1.0037    1.0037    0.95 to 1.05
-cap_swing_v     0.509     0.509     at most 0.6
-flatness_pct    17.94     17.66     at most 10
-==============  ========  ========  =============
+==================  ======  ======  ============
+Figure              ground  VDD     Limit
+==================  ======  ======  ============
+cathodic_ma         1.0045  1.0045  0.95 to 1.05
+anodic_ma           1.0047  1.0047  0.95 to 1.05
+cap_swing_v         0.500   0.500   at most 0.6
+flatness_first_pct  3.31    3.00
+flatness_pct        3.31    3.19    at most 10
+==================  ======  ======  ============
 
-The pre-set removes the starting level from every figure but flatness, which moves
-by 0.3 points. Flatness misses in both runs, as it does unforced, from the slow
-first edge of each phase (see the design notes).
+The pre-set removes the starting level. Unforced, the same bench reads a
+flatness of 3.15% at tt.
 
 Bench clock at 49% and 51% duty (R4)
 ------------------------------------
 
-``make review-duty``, the pulse bench at ff_hot, where the blocking capacitors are
-smallest (88.4 pF).
+``make review-duty``, the pulse bench at ff_hot, where the blocking capacitors
+are smallest (88.4 pF).
 
-==============  =========  =========  =========  ============
-Figure          50%        49%        51%        Limit
-==============  =========  =========  =========  ============
-cap_swing_v     0.581      0.588      0.592      at most 0.6
-cathodic_ma     1.0112     1.0112     1.0112     0.95 to 1.05
-==============  =========  =========  =========  ============
+==============  =====  =====  =====  ============
+Figure          50%    49%    51%    Limit
+==============  =====  =====  =====  ============
+cap_swing_v     0.577  0.588  0.588  at most 0.6
+cathodic_ma     1.012  1.012  1.012  0.95 to 1.05
+flatness_pct    4.60   4.50   4.73   at most 10
+==============  =====  =====  =====  ============
 
-The 50% column is the pulse bench at ff_hot in the same session
-(``signoff sim`` of pulse at ss_cold and ff_hot). A 1% duty error moves the
-swing by about 10 mV, and the largest swing keeps 8 mV of margin.
+The 50% column is the sign-off pulse at ff_hot. A 1% duty error moves the swing
+by 11 mV, which leaves 12 mV of margin.
 
-Overhead at the lowest code (second review, case 1)
----------------------------------------------------
+Conduction gap (R19, schematic)
+-------------------------------
 
-``make review-low-code``, the pulse bench at tt with code 1. The same condition is
-the row overhead_low_code.
+``make review-gap``, the phase_gen bench's circuit on the schematic bridge,
+reading the channel currents of S1 and S2. The gap runs from one switch's
+current falling under 10% of full scale to the other's rising above it. The
+sign-off row conduction_gap_n reads the lowest N on the extracted bridge, whose
+devices carry other names.
 
-=====================  ========  ===========
-Figure                 code 1    Limit
-=====================  ========  ===========
-cathodic_ma            0.00394   (1 LSB)
-analog_overhead_ua     127.9
-overhead_ua            147.9     at most 200
-=====================  ========  ===========
+==================  =====  =======  ======
+Figure              tt     ss_cold  ff_hot
+==================  =====  =======  ======
+conduction_gap_ns   0.526  0.699    0.439
+gap_n_min_v         1.70   0.896    3.81
+==================  =====  =======  ======
 
-Unselected bits draw nothing, so the overhead at code 1 is within 8 uA of the
-overhead at full scale.
+The first cut's gap at ss_cold was 1.2 to 1.4 ns, with N falling to 0.50 V.
+
+Phase generator at every corner (R4, R5, R8, R12, R13, R14, R19)
+-----------------------------------------------------------------
+
+``make review-phase``, the phase_gen bench at tt, ss_cold and ff_hot, loaded by
+the extracted bridge, a full-scale sink, the reference and the comparator, fed
+through the level shifters.
+
+=======================  =====  =======  ======  ==============
+Figure                   tt     ss_cold  ff_hot  Limit
+=======================  =====  =======  ======  ==============
+nonoverlap_min_ns        0.602  0.683    0.491   at least 0.3
+nonoverlap_max_ns        0.656  0.751    0.531   at most 0.9
+phase_mismatch_ns        0.047  0.065    0.014   at most 0.5
+steer_lead_ns            99.8   99.7     99.9    above 0
+sink_clear_ns            96.6   95.2     98.8    above 0
+ls_after_s1_ns           1.12   1.32     0.89    above 0
+gap_n_min_v              1.76   0.99     3.85    at least 0.75
+strobe_lead_ns           1.04   1.32     0.72    at least 0.5
+watchdog_ns              692    1069     368     300 to 1500
+dog_order_ns             1.35   1.57     1.04    above 0
+watchdog_false           0      0        0       0
+powerup_discharge        1      1        1       1
+=======================  =====  =======  ======  ==============
+
+The sink current is under 10% of full scale about 95 ns before S1 or S2 opens at
+a phase end, since the extra steering cycle comes between. RP opens 1.0 to 1.5 ns
+before the low side closes at the first edge (rp_lead_ns). On the first-edge deck
+opening RP 0.6 ns early cost 1.1 points, and the whole pulse reads 3.1 to 6.5%
+after the first edge with this lead.
+
+Clock or logic supply lost in a cathodic phase (R3, R14)
+--------------------------------------------------------
+
+``make review-loss``, clock_loss and vddl_loss at tt, ss_cold and ff_hot. The
+loss comes 1 us into a full-scale cathodic phase, and the figure is the time from
+the loss until the electrode gap stays under 20 mV.
+
+=================  ======  =======  ======  =============
+Bench              tt      ss_cold  ff_hot  Limit
+=================  ======  =======  ======  =============
+clock_loss (ns)    679.9   1059.4   353.7   at most 2000
+vddl_loss (ns)     679.9   1059.4   353.7   at most 2000
+=================  ======  =======  ======  =============
+
+The two cases give the same times because without VDDL the clock input buffer of
+phase_gen passes no edge, so both start the watchdog at the same last edge. The
+forced discharge goes through the interlocks (row forced_discharge_order above).
+
+Mismatch (R7, R15, R5)
+----------------------
+
+``make mismatch`` runs the dnl and comply_comp benches with 30 fixed-seed samples
+at tt, ss_cold and ff_hot. Its dnl part read -0.273 to +0.223 LSB of carry DNL
+over the 90 samples. Its comply_comp part first read up to 29.3 mV at ss_cold
+without the preamplifier's bleeds (design notes). With the bleeds the same
+comply_comp runs read 0.86 to 13.0 mV of offset over the 90 samples, against
+30 mV. The sign-off holds the non-overlap under mismatch at its two tightest
+corners (rows nonoverlap_max_mismatch and nonoverlap_min_mismatch).
+
+C1 against C2 needs no run. The kit draws a MIM's mismatch as 0.47% over the
+square root of its area in square microns, so each 49,500 um2 capacitor has a
+spread of 0.002%, and a swing that differs between the two halves by that much is
+far inside the margin of cap_swing. S1 against S2 feedthrough needs none either,
+because every switch opens and closes once a period and its gate charge comes
+back within the 10 ns that flatness leaves out, and the charge that a pulse
+delivers is set by the sink alone.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs each block's shortest bench at four conditions that no
+sign-off corner makes: slow and cold (ss, -20 C, 3.0 V, VDDL 1.60 V), fast and
+hot at low supply (ff, 85 C, 3.0 V, VDDL 1.60 V), and passives against
+transistors (ss at -20 C and 3.0 V with resistors and capacitors low, ff at 85 C
+and 5.5 V with them high). The bridge is the extracted one, and the level shifter
+also runs at 5.5 V over 1.60 V as in its row shifter_crossing.
+
+=====================  =========  ============  ===========  ============  ============
+Figure                 slow_cold  fast_hot_low  ss, RC low   ff, RC high   Limit
+=====================  =========  ============  ===========  ============  ============
+nonoverlap_min_ns      0.680      0.743         0.676        0.493         at least 0.3
+nonoverlap_max_ns      0.753      0.805         0.751        0.533         at most 0.9
+strobe_lead_ns         1.34       1.27          1.34         0.72          at least 0.5
+sink_clear_ns          95.4       95.7          95.8         98.8          at least 0
+gap_n_min_v            0.939      0.980         0.897        3.95          at least 0.75
+watchdog_ns            947        944           833          470           300 to 1500
+r_hs_ohm               38.3       45.3          38.3         29.8          at most 50
+r_ls_ohm               53.2       45.7          53.2         23.5          at most 60
+r_s1_ohm               53.0       39.8          53.0         18.0          at most 60
+cap_swing_v            0.487      0.487         0.548        0.435         at most 0.6
+comp_offset_mv         1.12       0.88          1.15         1.51          at most 30
+kickback_mv            0.40       0.52          0.40         1.96          at most 10
+fullscale_ua           1002.1     1002.2        1002.1       1005.4
+vth_v                  0.819      0.949         0.738        1.083         0.80 to 1.00
+shifter fall (ns)      1.39       1.27          1.39         0.76          at most 5
+=====================  =========  ============  ===========  ============  ============
+
+Every block works at every crossing, and every row holds but vth_window. VTH
+follows the sink's own compliance, which rests on the same poly resistors, so it
+moves with the resistors against the transistors. It stays listed in
+signoff/pending as crossing_vth. The powerup_discharge, watchdog_quiet,
+phase_windows, low_side_after_s1 and forced_discharge_order rows also hold at
+every crossing.

@@ -10,9 +10,9 @@ The analog blocks run from VDD (3.0 to 5.5 V) on 5 V devices of the PDK. A small
   E_STIM pin ──────────────┼───── SL ─────┼────────── E_RET pin
                        LS_STIM (TG)    LS_RET (TG)
                             └──────┬───────┘
-                                   X
+              VDD ── RP ── RREP ── X          (replica of the electrode, closed in the pre-set)
                     ┌──────────────┴──────────────┐
-               C1 100 pF (X to P1)           C2 100 pF (X to P2)
+               C1 100 pF (P1 over X)         C2 100 pF (P2 over X)
            S3: P1─X   S1: P1─N           S4: P2─X   S2: P2─N
                     └──────────────┬──────────────┘
                                    N ──► comply_comp ──► COMP_LOW
@@ -21,45 +21,63 @@ The analog blocks run from VDD (3.0 to 5.5 V) on 5 V devices of the PDK. A small
    drv_ctrl (VDDL) ──► 15 level shifters ──► phase_gen, DAC code
 ```
 
+The bridge is drawn (`layout/hfcs_bridge.py`) and signed off extracted. Its picture is `doc/hfcs_bridge_layout.png`.
+
 ## Results
 
-Every figure below is from the schematic (first cut, every analog block as transistors, the controller RTL in Icarus). No block is drawn yet, so nothing is from an extracted layout, and the model is not built yet. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). Every figure comes from the sign-off run of `.ci/run` on a clean clone of commit 915e66e, whose circuits and benches are those of this release.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit eed9b72 with an empty HOME, which ended with `SIGNOFF PASS` for the bridge and `SIGNOFF OPEN` for the driver. The driver's benches simulate every analog block as transistors from its schematic, except the bridge, which is its extracted layout (Magic, capacitance only, parallel fingers merged). The controller runs as RTL in Icarus. The model is not built yet. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low).
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| function_typical, function_corners (anodic_ma) | 0.95 to 1.05 mA | 1.004 | 1.002 | 1.013 | met |
-| fullscale (cathodic_ma) | 0.95 to 1.05 mA | 1.003 | 1.002 | 1.011 | met |
-| dnl_carry, range of 30 samples | -0.5 to 0.5 LSB | -0.197 to 0.262 | -0.232 to 0.294 | -0.156 to 0.240 | met |
-| cap_swing | at most 0.6 V | 0.509 | 0.454 | 0.581 | met on the schematic, extraction pending |
-| load_flatness | at most 10% | 17.9 | 22.2 | 16.7 | missed, pending |
-| drift | -50 to 50 mV | | | | model not built, pending |
-| test_open (flag_cycles) | at most 10 cycles | 6 | 6 | 6 | met |
-| test_nominal at 3.0 V (false_flags) | 0 | 0 | 0 | 0 | met |
-| overhead | at most 200 uA | 140.4 | | | met (includes a 20 uA controller estimate) |
-| fullscale_2v7 (stretch) | 0.95 to 1.05 mA | 1.001 | 1.001 | 1.002 | printed, gates nothing |
-| model_agreement | at most 2% | | | | model not built, pending |
-| logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, routed with no negative slack | | | | not built, pending |
-| overhead_low_code (own row, code 1) | at most 200 uA | 147.9 | | | met |
-| nonoverlap_min, nonoverlap_max (own rows) | 0.3 to 0.9 ns | 0.683 to 0.714 | 0.817 to 0.973 | 0.311 to 0.542 | maximum missed at ss_cold, pending |
-| clock_loss_discharge, vddl_loss_discharge (own rows) | at most 2000 ns | 683 | 1064 | 356 | met |
-| shifter_crossing (own row, ss, -20 C, 5.5 V over 1.60 V) | toggles | | toggles | | met |
+| Row | Limit | tt | ss_cold | ff_hot | Level | State |
+|---|---|---|---|---|---|---|
+| function_typical, function_corners (anodic_ma) | 0.95 to 1.05 mA | 1.005 | 1.003 | 1.014 | bridge extracted | met |
+| fullscale (cathodic_ma) | 0.95 to 1.05 mA | 1.005 | 1.003 | 1.012 | bridge extracted | met |
+| dnl_carry, range of 30 samples | -0.5 to 0.5 LSB | 90 samples from -0.273 to +0.223 | | | schematic | met |
+| cap_swing | at most 0.6 V | 0.500 | 0.445 | 0.577 | bridge extracted | met |
+| cap_swing_bridge (bridge alone) | at most 0.6 V | 0.486 | 0.435 | 0.548 | extracted | met |
+| load_flatness | at most 10% | 3.36 | 6.52 | 4.65 | bridge extracted | met |
+| drift | -50 to 50 mV | | | | model | not built, pending |
+| test_open (flag_cycles) | at most 10 cycles | 5 | 5 | 5 | bridge extracted | met |
+| test_nominal at 3.0 V (false_flags) | 0 | 0 | 0 | 0 | bridge extracted | met |
+| overhead | at most 200 uA | 190.8 | | | bridge extracted | met (includes a 20 uA controller estimate) |
+| fullscale_2v7 (stretch) | 0.95 to 1.05 mA | | 1.003 | | bridge extracted | printed, gates nothing |
+| model_agreement | at most 2% | | | | model | not built, pending |
+| logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, routed with no negative slack | | | | logic | not built, pending |
 
-The other own rows (switch resistance, comparator offset and kickback, shifter delays, phase windows, watchdog) are met at every corner in the same CI run. The review runs are in `doc/review_runs.rst`.
+The driver's own rows, every one met:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| flatness after the first edge, in steady chopping (printed, pulse bench) | | 3.36, 3.00 | 6.52, 2.71 | 3.11, 4.65 |
+| overhead_low_code (code 1) | at most 200 uA | 199.3 | | |
+| nonoverlap_min, nonoverlap_max | 0.3 to 0.9 ns | 0.602 to 0.656 | 0.683 to 0.751 | 0.491 to 0.531 |
+| nonoverlap_max_mismatch, nonoverlap_min_mismatch (30 samples) | 0.3 to 0.9 ns | | up to 0.773 | down to 0.455 |
+| phase_end_sink_clear (sink under 10% before S1 or S2 opens) | at least 0 ns | 96.6 | 95.2 | 98.8 |
+| low_side_after_s1 (first edge) | at least 0 ns | 1.12 | 1.32 | 0.89 |
+| conduction_gap_n (lowest N at the edges) | at least 0.75 V | 1.76 | 0.99 | 3.85 |
+| forced_discharge_order (watchdog) | at least 0 ns | 1.35 | 1.57 | 1.04 |
+| watchdog_time | 300 to 1500 ns | 692 | 1069 | 368 |
+| clock_loss_discharge, vddl_loss_discharge | at most 2000 ns | 680 | 1059 | 354 |
+| comparator_offset, comparator_kickback | at most 30 mV, 10 mV | 0.88, 0.72 | 1.09, 0.40 | 1.53, 1.97 |
+| comparator_offset_mismatch (30 samples) | at most 30 mV | | | up to 11.96 |
+| vth_window | 0.80 to 1.00 V | 0.889 | 0.895 | 0.902 |
+| switch_high_side, switch_low_side, switch_capacitor | 50, 60, 60 Ohm | | 38.3, 53.2, 53.0 (worst) | |
+
+The pulse bench also prints junction_forward_v, the largest forward bias of any capacitor-switch junction, which is under 0.1 mV at every corner. The other own rows (phase windows, strobe lead, STEER lead, watchdog quiet, power-up discharge, shifter delays and crossing, msb_weight) are met at every corner in the same run. Both planted faults are caught: bit 7 given 127 units (`tests/faults/msb_short_unit.patch`) fails dnl_carry, and the n-well of S3_P tied to P1 in the layout script (`tests/faults/bridge_well_tie.patch`) fails LVS. The review runs, the crossings of the ranges among them, are in `doc/review_runs.rst`. The 2 kOhm load reads 23% low 10 ns after each phase's first edge there, because the replica stands for the 1 kOhm bench load.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help` describes it). It judges the benches, the layout and the logic against the specification's rows in `signoff/driver.limits.toml`, a copy of the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help` describes it). It judges the benches, the layout and the logic against the specification's rows in `signoff/driver.limits.toml` and `signoff/bridge.limits.toml`, copies of the locked limits. `signoff/driver.toml` holds the driver's benches and own rows, and `signoff/bridge.toml` the drawn bridge, with its DRC, LVS and its row on the extracted bridge alone. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
 
 ## Quick start
 
-On a fresh machine of the project's kind, these two commands do all the set-up (system packages, the controller build for the simulator, a Python environment with numpy, pytest and matplotlib). The first runs the full-scale pulse bench at the typical corner and prints its figures, the second runs the tests.
+On a fresh machine of the project's kind, these two commands do all the set-up (system packages, the controller build for the simulator, the bridge layout and its extraction, a Python environment with numpy, pytest and matplotlib). The first runs one full-scale pulse of the whole driver at the typical corner, says what it is running, and prints the pulse's figures and rows when the run ends (about 12 minutes on one core). The second runs the tests.
 
 ```
 make pulse
 make test
 ```
 
-`make bench BENCH=phase_gen CORNER=ss_cold` runs one bench at one corner, and `make signoff` runs the whole sign-off. `.ci/run` does what CI does: it builds everything from source, runs `make test` and runs `signoff run` on every configuration in `signoff/`.
+`make pulse CORNER=ss_cold` runs the pulse at another corner, `make bench BENCH=phase_gen CORNER=ss_cold` runs any bench at one corner, and `make signoff` runs the whole sign-off of both configurations. `.ci/run` does what CI does: it builds everything from source, runs `make test` and runs `signoff run` on every configuration in `signoff/`, printing the CPU time of each.
 
 ## Ports
 
@@ -83,38 +101,52 @@ The transistor-level top (`circuits/hfcs_driver.spice`) holds the analog blocks 
 
 A pulse leaves discharge when PHASE asks for anything else. The controller then latches CODE, enables the selected bits into their dump and opens SL. Because the DAC's bias takes about 1.5 us to settle after the enable, you should ask for interphase (11) at least 1.5 us before the first active phase. The controller waits at least two cycles in any case.
 
-Each active phase starts with a pre-set cycle that closes the phase's low side with S1 and S3, so that X sits at the electrode's idle voltage and N at X. Chopping then starts at the next falling CLK edge. CLK high closes S1 and S4, CLK low closes S2 and S3, and the phase generator holds 0.3 to 0.9 ns of non-overlap between the gates. A phase ends in three cycles (sink to its dump and S1 to S4 open, low side open, capacitors shorted), and every change opens switches one cycle before others close.
+Each active phase starts with a pre-set cycle. The phase's high side is already on, S1 and S3 are closed, the sink is steered into N, and the replica switch RP joins X to VDD through RREP, a kit poly resistor that stands for the electrode. X, P1, P2 and N settle where the load will hold them while the low side is still open, so no current reaches the electrodes in the pre-set. At the first falling CLK edge S1 opens, then RP opens and the low side closes, and S2 closes. From then on CLK high closes S1 and S4 and CLK low closes S2 and S3, and every closing gate waits until the opening gate has crossed its off level. The non-overlap is 0.49 to 0.75 ns over the corners.
 
-The comparator decides at every CLK edge whether N has fallen below its threshold (0.80 to 1.00 V), just before the bridge switches. The controller ignores the first decision of each phase. In test mode a rising TEST edge in discharge runs code 255 for up to eight cycles of each phase, and two consecutive low decisions set TEST_OPEN.
+A phase ends in four cycles. The sink is steered into its dump while chopping goes on for one more cycle, then S1 and S2 open, then the low side opens, then S3 and S4 close. Every change of state opens switches one cycle before others close.
 
-If no CLK edge reaches the phase generator for about 1 us (VDDL or the clock lost), it forces the discharge state on its own.
+The comparator decides at every CLK edge, from N at the end of the capacitor ramp, whether N has fallen below VTH (0.89 to 0.90 V over the corners). The controller reads the decisions of both half-periods and ignores the first pair of each phase. In test mode a rising TEST edge in discharge runs code 255 for up to eight cycles of each phase, and two consecutive low decisions set TEST_OPEN.
+
+If no CLK edge reaches the phase generator for 0.37 to 1.07 us (VDDL or the clock lost), it forces the discharge state on its own, through the same ordering as a phase end.
+
+The replica stands for the 1 kOhm bench load. On other loads the first 10 to 20 ns of each phase settle with the load resistance, so the load current 10 ns after the first edge is 6% high on 500 Ohm and 14% and 26% low on 1.5 kOhm and 2 kOhm (first-edge review run at tt).
 
 ## Benches and runs
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| pulse | whole driver from a long discharge, code 255, 10 us cathodic, 2 us interphase, 10 us anodic, 1 kOhm and 1 uF with 1 pF per pin | cathodic_ma, anodic_ma, cap_swing_v, flatness_pct, overhead_ua, vb_excursion_mv, vcas_excursion_mv |
-| dnl | ref_mirror and dac_sink, N held at 1.2 V, codes 0, 1, 127, 128, 255 | carry_dnl_lsb, msb_ratio, fullscale_ua |
+| pulse | whole driver from a long discharge, code 255, 10 us cathodic, 2 us interphase, 10 us anodic, 1 kOhm and 1 uF with 1 pF per pin | cathodic_ma, anodic_ma, cap_swing_v, flatness_pct (flatness_first_pct and flatness_chop_pct apart), junction_forward_v, overhead_ua, vb_excursion_mv, vcas_excursion_mv |
+| overhead | whole driver chopping for 2 us at code 1 | overhead_ua |
 | test_open, test_nominal | whole driver in test mode on 100 kOhm or 1 kOhm with 1 uF | flag_cycles, false_flags |
-| clock_loss, vddl_loss | whole driver with the clock or VDDL lost 3 us into a cathodic phase | shorted_after_ns |
-| phase_gen, level_shift, comply_comp, hfcs_bridge | one block with its next stage as load | non-overlap, delays, offset, switch resistance |
+| clock_loss, vddl_loss | whole driver with the clock or VDDL lost 1 us into a cathodic phase | shorted_after_ns |
+| dnl | ref_mirror and dac_sink, N held at 1.2 V, one operating point at each of codes 0, 1, 127, 128 and 255 | carry_dnl_lsb, msb_ratio, fullscale_ua, vth_v |
+| phase_gen | phase_gen through the level shifters, loaded by the bridge, a full-scale sink, the reference and the comparator, over a cathodic and an anodic phase | non-overlap, phase windows, first edge, phase end, strobe, watchdog |
+| nonoverlap_mismatch | phase_gen chopping into the bridge, short | non-overlap under mismatch |
+| comply_comp | comparator with its VTH from ref_mirror, N ramped 60 mV about VTH | offset, kickback |
+| hfcs_bridge, level_shift | one block with its next stage as load | switch resistances, capacitor swing, shifter delays |
 
 The whole-driver benches run the controller RTL (`rtl/drv_ctrl.sv`) inside ngspice through d_cosim and Icarus. Its outputs reach the level shifters through sky130_fd_sc_hd__buf_2 cells with real edges. The measurement scripts in `analysis/` read the tables that the decks write and print `name = value` lines.
 
-The design review's runs are make targets (`review-preset`, `review-duty`, `review-low-code`, `review-phase`, `review-loss`). Their results, failures too, are in `doc/review_runs.rst`. The review itself is in `doc/design_review.rst`, and the failures met while building are in `doc/design_notes.rst`.
+The design review's runs are make targets (`review-first-edge`, `review-loads`, `review-preset`, `review-duty`, `review-gap`, `review-phase`, `review-loss`, `mismatch` and `crossings`), which use `benches/review.toml` where they need review-only benches or corners. Their results, failures too, are in `doc/review_runs.rst`. The review itself is in `doc/design_review.rst`, and the failures met while building are in `doc/design_notes.rst`.
 
-Run times at tt, each a single ngspice run on one thread in the CI run of commit 29e6de6 (the same circuits, the host inputs then wired in each deck) with the other benches sharing the 8 cores, are below. The pulse bench is over its 6 minute budget (see `doc/design_notes.rst`).
+## CI time
 
-| Bench | Run time at tt |
-|---|---|
-| pulse | 644 s |
-| test_open, test_nominal | 123 s, 140 s |
-| clock_loss, vddl_loss | 171 s, 178 s |
-| dnl, one mismatch sample | 16 s |
-| comply_comp | 38 s |
-| phase_gen, hfcs_bridge, level_shift | 10 s, 4 s, 2 s |
+CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI is held to 120 CPU-minutes. In the CI run of commit eed9b72 on 8 cores, the bridge's sign-off took 760 CPU-seconds and the driver's 5581, 106 CPU-minutes together, and the whole run took 1187 s of wall time, of which the build and the tests took 19 s. The runs of that sign-off, each a single ngspice run on one thread, took these wall times with the other runs sharing the 8 cores:
 
-The CI run of commit 915e66e took 1590 s (27 minutes) on 8 cores, within the 30 minute aim. It ended with `SIGNOFF OPEN`: every row that failed is in `signoff/pending`, function_typical is met, and the planted fault (bit 7 given 127 units, `tests/faults/msb_short_unit.patch`) fails dnl_carry as it must.
+| Bench | Runs | Time of one run | Sum |
+|---|---|---|---|
+| pulse | 4 (three corners and the 2.7 V row) | 728 s at tt, 755 s at most | 49.4 min |
+| nonoverlap_mismatch | 60 samples | 16 s at most | 11.2 min |
+| hfcs_bridge, extracted as Magic writes it (bridge configuration) | 3 | 220 s at tt | 12.3 min |
+| test_open, test_nominal | 3 each | 104 s, 110 s at tt | 10.6 min |
+| clock_loss, vddl_loss | 3 each | 83 s, 82 s at tt | 7.6 min |
+| comply_comp | 3 and 30 samples | 8 s at tt, 14 s at most | 5.4 min |
+| phase_gen | 3 | 78 s at tt | 4.0 min |
+| overhead | 1 | 108 s | 1.8 min |
+| dnl | 3 and 90 samples | 1 s | 1.3 min |
+| hfcs_bridge (merged), level_shift | 3, 4 | 4 s, 2 s at tt | 0.4 min |
+
+The planted faults rerun their rows on top of these (11 s and 5 s of wall time). One pulse run takes about 12 minutes, over the 6 minutes of the plan, which stays listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -122,8 +154,9 @@ The CI run of commit 915e66e took 1590 s (27 minutes) on 8 cores, within the 30 
 |---|---|
 | circuits | one SPICE subcircuit a block, and the top level |
 | rtl | the controller in SystemVerilog |
-| benches | ngspice decks |
+| layout | the bridge's klayout.db script, its picture script, and the finger merge of its extracted netlist |
+| benches | ngspice decks, and `review.toml` for the review runs |
 | analysis | measurement scripts |
-| tests | tests of the measurement scripts, and planted faults in tests/faults |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review, design notes and review runs |
+| tests | tests of the scripts, their inputs in tests/cases, and planted faults in tests/faults |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| doc | design review, design notes, review runs and the layout picture |
