@@ -15,7 +15,9 @@ First edge of a phase (R12)
 ``make review-first-edge``, the first-edge deck on the schematic bridge with the
 estimated junctions and plates. It drives the bridge, the sink and the reference
 from sources with 0.4 ns edges in phase_gen's order and prints the load-current
-error after the first edge of a cathodic phase and after later chopping edges.
+error after the first edge of a cathodic phase and after later chopping edges,
+and the capacitances from an AC check in the pre-set state. N, P1 and P2 stay
+under the 2 pF of the plan.
 
 ===============================  ======  =======  ======
 Figure                           tt      ss_cold  ff_hot
@@ -25,6 +27,11 @@ error 20 ns after first edge     -2.00%  -1.28%   -1.41%
 error 10 ns after a later edge   2.16%   1.78%    3.54%
 X at the pre-set (V)             2.305   1.564    4.347
 X while chopping (V)             2.536   1.919    4.444
+moving at the first edge (pF)    4.96    5.02     4.88
+pin side of it (pF)              1.48    1.51     1.45
+N, P1, P2 to the rails (pF)      0.67,   0.71,    0.64,
+                                 0.68,   0.65,    0.69,
+                                 0.45    0.44     0.45
 ===============================  ======  =======  ======
 
 The same deck at tt with other loads shows how far the replica stands for the
