@@ -169,6 +169,12 @@ meas tran dog_s4_b_on when s4_b=0.5 fall=1 td=2870n
 let dog_order_ns = (min(dog_s4_on, dog_s4_b_on) - max(dog_s2_off, max(dog_lsr_off, dog_lsr_b_off))) * 1e9
 let dog_steer_lead_ns = (min(dog_s2_off, dog_lsr_off) - dog_fall) * 1e9
 
+* sink current left on N just before the forced discharge opens S2
+* It is read 2 ns ahead of S2's gate crossing, because the gate's own feedthrough reaches the meter during the edge.
+let dog_sink_time = dog_s2_off - 2n
+meas tran dog_sink_ma find sink_ma at=$&dog_sink_time
+let dog_sink_pct = 100 * abs(dog_sink_ma) / sink_full
+
 echo "results"
 print powerup_discharge
 print nonoverlap_min_ns nonoverlap_max_ns
@@ -177,6 +183,6 @@ print sink_full gap_n_min_v
 print ls_after_s1_ns rp_lead_ns s2_after_s1_ns
 print steer_lead_ns sink_clear_ns end_ls_after_ns end_short_after_ns
 print strobe_lead_ns strobe_width_ns
-print watchdog_ns watchdog_false dog_order_ns dog_steer_lead_ns
+print watchdog_ns watchdog_false dog_order_ns dog_steer_lead_ns dog_sink_pct
 .endc
 .end

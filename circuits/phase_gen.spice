@@ -250,10 +250,10 @@ Xpulse2_n phi2 late2_n pulse2_n VDD VSS phase_nand2
 Xstb_out pulse1_n pulse2_n STB VDD VSS phase_nand2 wn=2 wp=2
 
 * watchdog, kicked by every strobe
-* The mode register is cleared a few ns after the sink has been steered away, so N is empty before S1 and S2 open.
+* The mode register is cleared 18 to 31 ns after the sink has been steered away, so N is empty before S1 and S2 open.
 Xdog STB dog VDD VSS phase_watchdog
-Xdog_delay dog dog_delay VDD VSS phase_inv wn=0.42 wp=0.42 l=4
-Xdog_late dog_delay dog_late VDD VSS phase_inv wn=0.42 wp=0.42 l=4
+Xdog_delay dog dog_delay VDD VSS phase_inv wn=0.42 wp=0.42 l=12 $ long L for the delay behind STEER
+Xdog_late dog_delay dog_late VDD VSS phase_inv wn=0.42 wp=0.42 l=12 $ long L for the delay behind STEER
 Xdog_late_n dog_late dog_late_n VDD VSS phase_inv
 
 .ends phase_gen

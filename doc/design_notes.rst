@@ -160,6 +160,17 @@ Non-overlap too long at ss_cold
    (phase_gen bench at ss_cold, while designing). The row is now met at every
    corner and under mismatch.
 
+Forced discharge with the sink still on N
+   The watchdog dropped STEER only 4 to 8 ns before it opened S2, and the sink
+   current just before S2 opened was 11.6% (tt), 3.9% (ss_cold) and 16.9%
+   (ff_hot) of full scale, against the 10% of R13 (phase_gen bench, while
+   designing). A first reading at the moment of S2's gate crossing gave other
+   values, because the gate's feedthrough reaches the meter during the edge, so
+   the bench now reads the current 2 ns ahead of it. Two long-L inverters now
+   hold the forced opening 18 to 31 ns behind STEER, which gives 0.04%, 0.02% and
+   3.8% (phase_gen bench at tt, ss_cold and ff_hot, while designing), and the row
+   forced_discharge_sink holds it.
+
 Ports shorted to internal nets
    ngspice ignores case, so internal nets named ``preset`` and ``steer`` were the
    ports PRESET and STEER, and the mode flops fought the ports. The internal
