@@ -142,7 +142,7 @@ the README names. The others come from the review runs in ``doc/review_runs.rst`
        At the first edge S1 opens, then RP opens and the low side closes.
      - row load_flatness on the extracted bridge at every corner, with
        flatness_first_pct printed apart; row low_side_after_s1; the first-edge
-       design deck at 500 Ohm, 1 kOhm and 2 kOhm. Met: load_flatness 3.36% (tt), 6.52% (ss_cold) and 4.65% (ff_hot), of which 3.36, 6.52 and 3.11% after the first edge; the low side closes 0.89 to 1.32 ns after S1 is off. The deck reads -0.79 to +1.45% 10 ns after the first edge on 1 kOhm, +6.2% on 500 Ohm and -25.6% on 2 kOhm, which the README states.
+       design deck at 500 Ohm, 1 kOhm and 2 kOhm. Met: load_flatness 3.36% (tt), 6.52% (ss_cold) and 4.66% (ff_hot), of which 3.36, 6.52 and 3.10% after the first edge; the low side closes 0.89 to 1.32 ns after S1 is off. The deck reads -0.79 to +1.45% 10 ns after the first edge on 1 kOhm, +6.2% on 500 Ohm and -25.6% on 2 kOhm, which the README states.
    * - R13
      - STEER led S1 by 0.6 to 1.0 ns at a phase end while the sink current takes
        0.9 to 2.9 ns to fall, so S1 and S2 opened with about 1 mA still on N.
@@ -155,8 +155,8 @@ the README names. The others come from the review runs in ``doc/review_runs.rst`
      - The watchdog closed S3 and S4 directly, past the interlock.
      - minor
      - The forced discharge goes through the same interlocks.
-     - row forced_discharge_order; rows clock_loss_discharge and
-       vddl_loss_discharge. Met: S4 closes 1.04 to 1.57 ns after S2 and LS_RET are off, and the electrodes are shorted 354 to 1059 ns after the loss.
+     - rows forced_discharge_order and forced_discharge_sink; rows
+       clock_loss_discharge and vddl_loss_discharge. Met: S4 closes 0.75 to 1.66 ns after S2 and LS_RET are off, S2 opens with 0.02 to 3.8% of full scale left on N (row forced_discharge_sink), and the electrodes are shorted 366 to 1080 ns after the loss.
    * - R15
      - One decision kicked VTH by about 100 mV, and the offset against the real
        VTH was 60 to 78 mV at ff_hot against the 30 mV row.
@@ -205,7 +205,7 @@ the README names. The others come from the review runs in ``doc/review_runs.rst`
        the overhead at code 1 and the loss rows, KLU and 4 ns steps, and the
        extracted bridge's fingers merged.
      - the CPU time of every sign-off run, printed by ``.ci/run`` and recorded in
-       the README. Met: 106 CPU-minutes in the CI run that the README names. One pulse run stays at about 12 minutes against the 6 of the plan, which is listed as open.
+       the README. Met: 96 CPU-minutes in the CI run that the README names. One pulse run stays at 10 to 11 minutes against the 6 of the plan, which is listed as open.
    * - R21
      - After each edge N rose 0.34 to 0.47 V above the waiting P1 or P2,
        forward-biasing junctions of S1 and S2.

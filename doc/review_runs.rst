@@ -9,6 +9,18 @@ Icarus. Misses are kept as they came out. Runs that belong to the sign-off
 (``make review-phase`` and ``make review-loss``) give the same figures as the CI
 run that the README names, and their tables quote that run.
 
+The other runs were made while the second round was closed, so each names the
+circuits it ran on. ``make review-loads``, ``make review-preset``,
+``make review-duty`` and ``make review-gap`` ran on the circuits of commit
+55e5765, before the comparator's preamplifier got back its bleeds and the
+watchdog its longer delay (design notes). The bleeds sit behind the
+comparator's input pair and the delay acts only after a clock loss. The pulse
+bench at tt read 3.15% of flatness on those circuits (a ``signoff sim`` run)
+against 3.36% in the CI run, with the currents within 0.01% and the swing within
+0.2 mV. ``make review-first-edge`` ran on commit a97d382, and
+``make crossings`` on the phase_gen and bridge of commit 55e5765 and on the
+comparator, reference, sink and shifters as they stand from commit eed9b72 on.
+
 First edge of a phase (R12)
 ---------------------------
 
@@ -81,8 +93,8 @@ flatness_first_pct  3.31    3.00
 flatness_pct        3.31    3.19    at most 10
 ==================  ======  ======  ============
 
-The pre-set removes the starting level. Unforced, the same bench reads a
-flatness of 3.15% at tt.
+The pre-set removes the starting level. Unforced, the sign-off pulse reads a
+flatness of 3.36% at tt.
 
 Bench clock at 49% and 51% duty (R4)
 ------------------------------------
@@ -95,7 +107,7 @@ Figure          50%    49%    51%    Limit
 ==============  =====  =====  =====  ============
 cap_swing_v     0.577  0.588  0.588  at most 0.6
 cathodic_ma     1.012  1.012  1.012  0.95 to 1.05
-flatness_pct    4.60   4.50   4.73   at most 10
+flatness_pct    4.66   4.50   4.73   at most 10
 ==============  =====  =====  =====  ============
 
 The 50% column is the sign-off pulse at ff_hot. A 1% duty error moves the swing
@@ -137,8 +149,10 @@ sink_clear_ns            96.6   95.2     98.8    above 0
 ls_after_s1_ns           1.12   1.32     0.89    above 0
 gap_n_min_v              1.76   0.99     3.85    at least 0.75
 strobe_lead_ns           1.04   1.32     0.72    at least 0.5
-watchdog_ns              692    1069     368     300 to 1500
-dog_order_ns             1.35   1.57     1.04    above 0
+watchdog_ns              692    1070     368     300 to 1500
+dog_order_ns             1.36   1.66     0.75    above 0
+dog_steer_lead_ns        25.7   31.4     18.0
+dog_sink_pct             0.04   0.02     3.79    at most 10
 watchdog_false           0      0        0       0
 powerup_discharge        1      1        1       1
 =======================  =====  =======  ======  ==============
@@ -159,8 +173,8 @@ the loss until the electrode gap stays under 20 mV.
 =================  ======  =======  ======  =============
 Bench              tt      ss_cold  ff_hot  Limit
 =================  ======  =======  ======  =============
-clock_loss (ns)    679.9   1059.4   353.7   at most 2000
-vddl_loss (ns)     679.9   1059.4   353.7   at most 2000
+clock_loss (ns)    699.3   1080.4   365.8   at most 2000
+vddl_loss (ns)     699.3   1079.8   366.4   at most 2000
 =================  ======  =======  ======  =============
 
 The two cases give the same times because without VDDL the clock input buffer of

@@ -25,7 +25,7 @@ The bridge is drawn (`layout/hfcs_bridge.py`) and signed off extracted. Its pict
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit eed9b72 with an empty HOME, which ended with `SIGNOFF PASS` for the bridge and `SIGNOFF OPEN` for the driver. The driver's benches simulate every analog block as transistors from its schematic, except the bridge, which is its extracted layout (Magic, capacitance only, parallel fingers merged). The controller runs as RTL in Icarus. The model is not built yet. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low).
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 126bfb3 with an empty HOME, which ended with `SIGNOFF PASS` for the bridge and `SIGNOFF OPEN` for the driver. The driver's benches simulate every analog block as transistors from its schematic, except the bridge, which is its extracted layout (Magic, capacitance only, parallel fingers merged). The controller runs as RTL in Icarus. The model is not built yet. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low).
 
 | Row | Limit | tt | ss_cold | ff_hot | Level | State |
 |---|---|---|---|---|---|---|
@@ -34,7 +34,7 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 | dnl_carry, range of 30 samples | -0.5 to 0.5 LSB | 90 samples from -0.273 to +0.223 | | | schematic | met |
 | cap_swing | at most 0.6 V | 0.500 | 0.445 | 0.577 | bridge extracted | met |
 | cap_swing_bridge (bridge alone) | at most 0.6 V | 0.486 | 0.435 | 0.548 | extracted | met |
-| load_flatness | at most 10% | 3.36 | 6.52 | 4.65 | bridge extracted | met |
+| load_flatness | at most 10% | 3.36 | 6.52 | 4.66 | bridge extracted | met |
 | drift | -50 to 50 mV | | | | model | not built, pending |
 | test_open (flag_cycles) | at most 10 cycles | 5 | 5 | 5 | bridge extracted | met |
 | test_nominal at 3.0 V (false_flags) | 0 | 0 | 0 | 0 | bridge extracted | met |
@@ -47,16 +47,17 @@ The driver's own rows, every one met:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| flatness after the first edge, in steady chopping (printed, pulse bench) | | 3.36, 3.00 | 6.52, 2.71 | 3.11, 4.65 |
+| flatness after the first edge, in steady chopping (printed, pulse bench) | | 3.36, 2.99 | 6.52, 2.71 | 3.10, 4.66 |
 | overhead_low_code (code 1) | at most 200 uA | 199.3 | | |
 | nonoverlap_min, nonoverlap_max | 0.3 to 0.9 ns | 0.602 to 0.656 | 0.683 to 0.751 | 0.491 to 0.531 |
 | nonoverlap_max_mismatch, nonoverlap_min_mismatch (30 samples) | 0.3 to 0.9 ns | | up to 0.773 | down to 0.455 |
 | phase_end_sink_clear (sink under 10% before S1 or S2 opens) | at least 0 ns | 96.6 | 95.2 | 98.8 |
 | low_side_after_s1 (first edge) | at least 0 ns | 1.12 | 1.32 | 0.89 |
 | conduction_gap_n (lowest N at the edges) | at least 0.75 V | 1.76 | 0.99 | 3.85 |
-| forced_discharge_order (watchdog) | at least 0 ns | 1.35 | 1.57 | 1.04 |
-| watchdog_time | 300 to 1500 ns | 692 | 1069 | 368 |
-| clock_loss_discharge, vddl_loss_discharge | at most 2000 ns | 680 | 1059 | 354 |
+| forced_discharge_order (watchdog) | at least 0 ns | 1.36 | 1.66 | 0.75 |
+| forced_discharge_sink (sink left on N when the watchdog opens S2) | at most 10% | 0.04 | 0.02 | 3.79 |
+| watchdog_time | 300 to 1500 ns | 692 | 1070 | 368 |
+| clock_loss_discharge, vddl_loss_discharge | at most 2000 ns | 699 | 1080 | 366 |
 | comparator_offset, comparator_kickback | at most 30 mV, 10 mV | 0.88, 0.72 | 1.09, 0.40 | 1.53, 1.97 |
 | comparator_offset_mismatch (30 samples) | at most 30 mV | | | up to 11.96 |
 | vth_window | 0.80 to 1.00 V | 0.889 | 0.895 | 0.902 |
@@ -70,7 +71,7 @@ The project needs `signoff`, the sign-off tool installed on the design machines 
 
 ## Quick start
 
-On a fresh machine of the project's kind, these two commands do all the set-up (system packages, the controller build for the simulator, the bridge layout and its extraction, a Python environment with numpy, pytest and matplotlib). The first runs one full-scale pulse of the whole driver at the typical corner, says what it is running, and prints the pulse's figures and rows when the run ends (about 12 minutes on one core). The second runs the tests.
+On a fresh machine of the project's kind, these two commands do all the set-up (system packages, the controller build for the simulator, the bridge layout and its extraction, a Python environment with numpy, pytest and matplotlib). The first runs one full-scale pulse of the whole driver at the typical corner, says what it is running, and prints the pulse's figures and rows when the run ends (about 11 minutes on one core). The second runs the tests.
 
 ```
 make pulse
@@ -107,7 +108,7 @@ A phase ends in four cycles. The sink is steered into its dump while chopping go
 
 The comparator decides at every CLK edge, from N at the end of the capacitor ramp, whether N has fallen below VTH (0.89 to 0.90 V over the corners). The controller reads the decisions of both half-periods and ignores the first pair of each phase. In test mode a rising TEST edge in discharge runs code 255 for up to eight cycles of each phase, and two consecutive low decisions set TEST_OPEN.
 
-If no CLK edge reaches the phase generator for 0.37 to 1.07 us (VDDL or the clock lost), it forces the discharge state on its own, through the same ordering as a phase end.
+If no CLK edge reaches the phase generator for 0.37 to 1.07 us (VDDL or the clock lost), it forces the discharge state on its own. It steers the sink into its dump first and opens S1 and S2 18 to 31 ns later, and then closes S3 and S4 only after S1, S2 and the low sides are off.
 
 The replica stands for the 1 kOhm bench load. On other loads the first 10 to 20 ns of each phase settle with the load resistance, so the load current 10 ns after the first edge is 6% high on 500 Ohm and 14% and 26% low on 1.5 kOhm and 2 kOhm (first-edge review run at tt).
 
@@ -131,22 +132,22 @@ The design review's runs are make targets (`review-first-edge`, `review-loads`, 
 
 ## CI time
 
-CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI is held to 120 CPU-minutes. In the CI run of commit eed9b72 on 8 cores, the bridge's sign-off took 760 CPU-seconds and the driver's 5581, 106 CPU-minutes together, and the whole run took 1187 s of wall time, of which the build and the tests took 19 s. The runs of that sign-off, each a single ngspice run on one thread, took these wall times with the other runs sharing the 8 cores:
+CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI is held to 120 CPU-minutes. In the CI run of commit 126bfb3 on 8 cores, the bridge's sign-off took 769 CPU-seconds and the driver's 4973, 96 CPU-minutes together, and the whole run took 1101 s of wall time, of which the build and the tests took 23 s. The runs of that sign-off, each a single ngspice run on one thread, took these wall times with the other runs sharing the 8 cores:
 
 | Bench | Runs | Time of one run | Sum |
 |---|---|---|---|
-| pulse | 4 (three corners and the 2.7 V row) | 728 s at tt, 755 s at most | 49.4 min |
-| nonoverlap_mismatch | 60 samples | 16 s at most | 11.2 min |
-| hfcs_bridge, extracted as Magic writes it (bridge configuration) | 3 | 220 s at tt | 12.3 min |
-| test_open, test_nominal | 3 each | 104 s, 110 s at tt | 10.6 min |
-| clock_loss, vddl_loss | 3 each | 83 s, 82 s at tt | 7.6 min |
-| comply_comp | 3 and 30 samples | 8 s at tt, 14 s at most | 5.4 min |
-| phase_gen | 3 | 78 s at tt | 4.0 min |
-| overhead | 1 | 108 s | 1.8 min |
-| dnl | 3 and 90 samples | 1 s | 1.3 min |
-| hfcs_bridge (merged), level_shift | 3, 4 | 4 s, 2 s at tt | 0.4 min |
+| pulse | 4 (three corners and the 2.7 V row) | 622 s at tt, 667 s at most | 42.3 min |
+| hfcs_bridge, extracted as Magic writes it (bridge configuration) | 3 | 217 s at tt, 314 s at most | 12.4 min |
+| test_open, test_nominal | 3 each | 136 s, 132 s at tt | 12.8 min |
+| nonoverlap_mismatch | 60 samples | 14 s at most | 9.6 min |
+| clock_loss, vddl_loss | 3 each | 57 s, 62 s at tt | 6.3 min |
+| comply_comp | 3 and 30 samples | 7 s | 3.9 min |
+| phase_gen | 3 | 73 s at tt | 3.5 min |
+| overhead | 1 | 92 s | 1.5 min |
+| dnl | 3 and 90 samples | 1 s | 1.2 min |
+| hfcs_bridge (merged), level_shift | 3, 4 | 4 s, 2 s at tt | 0.3 min |
 
-The planted faults rerun their rows on top of these (11 s and 5 s of wall time). One pulse run takes about 12 minutes, over the 6 minutes of the plan, which stays listed in `signoff/pending`.
+The planted faults rerun their rows on top of these. One pulse run takes 10 to 11 minutes, over the 6 minutes of the plan, which stays listed in `signoff/pending`.
 
 ## Layout of the repository
 
