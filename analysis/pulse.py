@@ -28,7 +28,6 @@ def phase_windows(table, vdd):
     time = table["time"]
     steering = high_windows(time, table["v(xdut.steer)"], vdd / 2)
     windows = {}
-    glitches = 0
     for kind, gate in (("cathodic", "v(xdut.lss)"), ("anodic", "v(xdut.lsr)")):
         found = []
         for low_start, low_end in high_windows(time, table[gate], vdd / 2):
@@ -36,15 +35,13 @@ def phase_windows(table, vdd):
                 start, end = max(low_start, steer_start), min(low_end, steer_end)
                 if end - start >= SHORTEST_PHASE:
                     found.append((start, end))
-                elif end > start:
-                    glitches += 1
         if len(found) != 1:
             raise MeasurementError(f"expected one {kind} window, found {len(found)}")
         windows[kind] = found[0]
     if not windows["cathodic"][1] < windows["anodic"][0]:
         raise MeasurementError("the anodic window comes before the cathodic one")
-    short = sum(1 for start, end in steering if end - start < SHORTEST_PHASE)
-    return windows, glitches + short
+    glitches = sum(1 for start, end in steering if end - start < SHORTEST_PHASE)
+    return windows, glitches
 
 
 def flatness(time, current, start, end, edges, setting):
