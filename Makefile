@@ -10,6 +10,7 @@ CORNER ?= tt
 CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: all deps cosim venv layout layout-png test pulse dnl test_open test_nominal bench corners signoff clean \
+	model logic flow figures \
 	review-preset review-duty review-loads review-phase review-loss review-first-edge review-gap mismatch crossings
 
 all: deps cosim venv layout
@@ -69,6 +70,22 @@ dnl test_open test_nominal: all
 bench: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out build/$(BENCH)/$(CORNER)
 
+# real-number model: block figures, 100-pulse drift and the short transistor window at one corner
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+
+# controller's self-checking bench and reset test in Icarus
+logic: venv
+	$(PYTHON) -m analysis.logic
+
+# controller through the stock OpenROAD flow: routing violations, slack at slow and fast, power at typical
+flow:
+	sh flow/run_flow.sh
+
+# datasheet plots from the last sign-off run of the driver, committed
+figures: venv
+	$(PYTHON) -m analysis.figures build/signoff/driver doc
+
 corners: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNERS) --out build/corners/$(BENCH)
 
@@ -106,7 +123,7 @@ mismatch: all
 
 # each block's shortest bench at the crossings of the ranges
 crossings: all
-	signoff sim $(REVIEW) level_shift phase_gen comply_comp hfcs_bridge dnl \
+	signoff sim $(REVIEW) level_shift phase_gen comply_comp hfcs_bridge bridge_switches dnl \
 		--corner slow_cold,fast_hot_low,slow_passives_low,fast_passives_high --out build/review/crossings
 
 clean:

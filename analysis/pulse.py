@@ -54,7 +54,7 @@ def flatness(time, current, start, end, edges, setting):
     return float(np.max(np.abs(current[keep] - setting)) / setting * 100)
 
 
-def figures(table, vdd, load_ohm, setting_ma, controller_ua):
+def figures(table, vdd, load_ohm, setting_ma):
     time = table["time"]
     load_current = (table["v(e_ret)"] - table["v(load_mid)"]) / load_ohm
     windows, glitches = phase_windows(table, vdd)
@@ -103,9 +103,7 @@ def figures(table, vdd, load_ohm, setting_ma, controller_ua):
     span = (start + SETTLE, start + SETTLE + periods * CLOCK_PERIOD)
     supply = -mean_over(time, table["i(vsupply)"], *span) - mean_over(time, table["i(vlogic)"], *span)
     stimulus = mean_over(time, load_current, *span)
-    result["analog_overhead_ua"] = (supply - stimulus) * 1e6
-    result["controller_estimate_ua"] = controller_ua
-    result["overhead_ua"] = result["analog_overhead_ua"] + controller_ua
+    result["overhead_ua"] = (supply - stimulus) * 1e6
 
     # bias excursion from the DAC enable to the end of the pulse
     span = (windows["cathodic"][0] - 500e-9, windows["anodic"][1])
@@ -123,8 +121,6 @@ def main():
     parser.add_argument("--vdd", type=float, default=None, help="supply in V; default $SIGNOFF_VDD")
     parser.add_argument("--load-ohm", type=float, default=None, help="load in Ohm; default $SIGNOFF_RLOAD, else 1k")
     parser.add_argument("--code", type=int, default=None, help="DAC code; default $SIGNOFF_CODE, else 255")
-    parser.add_argument("--controller-ua", type=float, default=20.0,
-                        help="controller supply current, an estimate until its routed power is known")
     args = parser.parse_args()
     path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pulse.txt")
     vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -137,7 +133,7 @@ def main():
     if not 0 < code < 256:
         raise MeasurementError(f"code {code} is outside 1 to 255")
     print(f"reading {path} for code {code} on {load_ohm:g} Ohm")
-    report(figures(read_table(path, COLUMNS), vdd, load_ohm, code * LSB_MA, args.controller_ua))
+    report(figures(read_table(path, COLUMNS), vdd, load_ohm, code * LSB_MA))
 
 
 if __name__ == "__main__":

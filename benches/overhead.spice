@@ -8,9 +8,6 @@ vphase0 phase0_source 0 pwl(0 0 0.52u 0 0.5203u {vddl})
 rphase1 phase1_source phase1 1k
 rphase0 phase0_source phase0 1k
 
-* controller current, an estimate until the routed controller's power is known
-.param controller_ua=20
-
 * stimulus through the load
 bload load_current 0 v = (v(e_ret) - v(load_mid)) / {rload}
 
@@ -21,6 +18,5 @@ bload load_current 0 v = (v(e_ret) - v(load_mid)) / {rload}
 .meas tran supply_a avg i(vsupply) from=2.05u to=3.05u
 .meas tran logic_a avg i(vlogic) from=2.05u to=3.05u
 .meas tran stimulus_a avg v(load_current) from=2.05u to=3.05u
-.meas tran analog_overhead_ua param='(-supply_a - logic_a - stimulus_a) * 1e6'
-.meas tran overhead_ua param='analog_overhead_ua + controller_ua'
+.meas tran overhead_ua param='(-supply_a - logic_a - stimulus_a) * 1e6'
 .end

@@ -273,3 +273,45 @@ Coupling of the top-plate straps
    With 22 um met4 straps over the MIM top plates, Magic reported 3.43 pF from P1
    and P2 to X beside the MIMs themselves, since it counts met4 over capm as
    coupling to the plate below. Straps of 4 um bring it to 0.91 pF.
+
+Model, controller and flow
+--------------------------
+
+Model parameters read as nothing
+   The first model bench read its parameter file with a ``case`` on the name
+   string. Icarus compiled it, but vvp printed an operand width error for every
+   line and still ended with status 0, so the model ran on the wrong values and
+   gave 0.584 mA against 1.0045 mA from the transistors (model bench at tt, while
+   designing). The model now matches names with ``if`` and prints how many it
+   read, and the bench script fails on any simulator error text or on a count
+   other than 15.
+
+Capacitor ramp at half its slope
+   The model first took the blocking capacitor's voltage in the middle of a
+   half-period as a quarter of its end value instead of a half, which set the
+   sink's headroom 0.12 V too high. This was found by reading the model, and
+   the window current at tt moved from 1.0118 to 1.0106 mA with the model's
+   typical values when it was mended.
+
+Comparator trip in the block deck
+   With the comparator's 2.1 us transient in the same deck as the seven bridge
+   fixtures, the block deck took 46 s at tt, 43 s of it in that transient. The
+   trip is now read from its own deck in 4 s.
+
+Controller power over its budget
+   The first flow run gave 90.4 uW (50.2 uA) at tt with OpenSTA's default input
+   activity of 0.1 a cycle. The overhead is taken in steady chopping, where
+   PHASE, CODE and TEST are held and COMP_LOW stays low, and with the inputs held
+   the same layout drew 37.2 uW (20.7 uA) against the 20 uA budget, 16.1 uW of
+   it in the clock tree. The code output register now is the code latch itself,
+   cleared in discharge, and the test burst counter runs only in a test, which
+   removed 8 flip-flops and the counter's toggling: 32.6 uW (18.1 uA) in the
+   flow run that followed (while designing).
+
+Bridge swing bench slow on the drawn bridge
+   The bridge's own sign-off took 217 to 314 s a run, because the capacitor swing
+   transient carried all seven fixtures of the switch measurements, each with
+   Magic's 456 instances (CI run of 126bfb3). The switch resistances now have
+   their own bench in the driver's configuration, and the swing deck holds one
+   bridge: 10 s at tt (``signoff sim`` of the bridge configuration, while
+   designing).

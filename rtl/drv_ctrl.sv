@@ -61,7 +61,8 @@ module drv_ctrl (
   logic [1:0] armed_count;
   logic [3:0] burst_count;
   logic test_last;
-  logic low_seen;
+  logic rise_seen;
+  logic fall_seen;
   logic first_pair;
   logic comp_fall;
   logic [1:0] target;
@@ -70,14 +71,19 @@ module drv_ctrl (
   wire sampling = active || (state == TAIL_CATHODIC) || (state == TAIL_ANODIC);
   wire test_start = test && !test_last && (state == DISCHARGE) && (test_step == TEST_IDLE);
   wire armed = (armed_count >= ARM_CYCLES);
-  // comp_fall holds the decision of the rising edge, comp_low that of the falling edge
-  wire second_low = sampling && !first_pair && comp_fall && (low_seen || comp_low);
+  wire burst_end = active && (burst_count == BURST_CYCLES - 1);
+
+  // Two low decisions in a row, of the two half-periods or of one capacitor's ramps
+  // comp_fall holds the decision of the rising edge and comp_low that of the falling edge, so a
+  // capacitor whose ramp alone goes too deep reads low at every second decision.
+  wire second_low = sampling && !first_pair &&
+                    ((comp_fall && (comp_low || fall_seen || rise_seen)) || (comp_low && fall_seen));
 
   // Pick the target phase: the host's, or the test sequence's
   always_comb begin
     case (test_step)
-      TEST_CATHODIC: target = PHASE_CATHODIC;
-      TEST_ANODIC:   target = PHASE_ANODIC;
+      TEST_CATHODIC: target = burst_end ? PHASE_ANODIC : PHASE_CATHODIC;
+      TEST_ANODIC:   target = (burst_end && state == ANODIC) ? PHASE_DISCHARGE : PHASE_ANODIC;
       TEST_FINISH:   target = PHASE_DISCHARGE;
       default:       target = test_start ? PHASE_INTERPHASE : phase;
     endcase
@@ -94,7 +100,7 @@ module drv_ctrl (
         else if (target == PHASE_ANODIC && armed) next_state = SWAP_ANODIC;
       end
       PRESET_CATHODIC: if (target == PHASE_CATHODIC) next_state = CATHODIC;
-                       else next_state = OPEN_CATHODIC;
+                       else next_state = TAIL_CATHODIC;
       CATHODIC:        if (target != PHASE_CATHODIC) next_state = TAIL_CATHODIC;
       TAIL_CATHODIC:   next_state = HOLD_CATHODIC;
       HOLD_CATHODIC:   next_state = OPEN_CATHODIC;
@@ -102,7 +108,7 @@ module drv_ctrl (
       SWAP_ANODIC:     if (target == PHASE_ANODIC) next_state = PRESET_ANODIC;
                        else next_state = REST;
       PRESET_ANODIC:   if (target == PHASE_ANODIC) next_state = ANODIC;
-                       else next_state = OPEN_ANODIC;
+                       else next_state = TAIL_ANODIC;
       ANODIC:          if (target != PHASE_ANODIC) next_state = TAIL_ANODIC;
       TAIL_ANODIC:     next_state = HOLD_ANODIC;
       HOLD_ANODIC:     next_state = OPEN_ANODIC;
@@ -119,7 +125,8 @@ module drv_ctrl (
       armed_count <= '0;
     end else begin
       state <= next_state;
-      if (state == DISCHARGE && next_state == REST) code_latched <= test_start ? 8'hff : code;
+      if (next_state == DISCHARGE) code_latched <= '0;
+      else if (state == DISCHARGE) code_latched <= test_start ? 8'hff : code;
       if (next_state == DISCHARGE) armed_count <= '0;
       else if (!armed) armed_count <= armed_count + 1'b1;
     end
@@ -135,16 +142,19 @@ module drv_ctrl (
   // The first pair holds the decisions of the pre-set and of the first chopping edge.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      low_seen <= 1'b0;
+      rise_seen <= 1'b0;
+      fall_seen <= 1'b0;
       first_pair <= 1'b1;
       comply_err <= 1'b0;
     end else if (!sampling) begin
-      low_seen <= 1'b0;
+      rise_seen <= 1'b0;
+      fall_seen <= 1'b0;
       first_pair <= 1'b1;
-      if (state == PRESET_CATHODIC || state == PRESET_ANODIC) comply_err <= 1'b0;
+      if (next_state == PRESET_CATHODIC || next_state == PRESET_ANODIC) comply_err <= 1'b0;
     end else begin
       first_pair <= 1'b0;
-      low_seen <= !first_pair && comp_low;
+      rise_seen <= !first_pair && comp_fall;
+      fall_seen <= !first_pair && comp_low;
       if (second_low) comply_err <= 1'b1;
     end
   end
@@ -159,7 +169,7 @@ module drv_ctrl (
       test_open <= 1'b0;
     end else begin
       test_last <= test;
-      if (!active) burst_count <= '0;
+      if (!active || test_step == TEST_IDLE) burst_count <= '0;
       else burst_count <= burst_count + 1'b1;
       case (test_step)
         TEST_IDLE: if (test_start) begin
@@ -171,13 +181,13 @@ module drv_ctrl (
           if (second_low) begin
             test_open <= 1'b1;
             test_step <= TEST_FINISH;
-          end else if (state == CATHODIC && burst_count == BURST_CYCLES - 1) test_step <= TEST_ANODIC;
+          end else if (state == CATHODIC && burst_end) test_step <= TEST_ANODIC;
         end
         TEST_ANODIC: begin
           if (second_low) begin
             test_open <= 1'b1;
             test_step <= TEST_FINISH;
-          end else if (state == ANODIC && burst_count == BURST_CYCLES - 1) test_step <= TEST_FINISH;
+          end else if (state == ANODIC && burst_end) test_step <= TEST_FINISH;
         end
         TEST_FINISH: if (state == DISCHARGE) begin
           test_done <= 1'b1;
@@ -213,15 +223,12 @@ module drv_ctrl (
   end
 
   // Register the outputs so that every pin moves at the clock edge
+  // The code latch is cleared in discharge, so it drives CODE_ON directly.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      {hs_stim, hs_ret, ls_stim, ls_ret, sl, chop, preset} <= 7'b0100100;
-      code_on <= '0;
-    end else begin
-      {hs_stim, hs_ret, ls_stim, ls_ret, sl, chop, preset} <= switches;
-      code_on <= (next_state == DISCHARGE) ? 8'h00 :
-                 (state == DISCHARGE) ? (test_start ? 8'hff : code) : code_latched;
-    end
+    if (!rst_n) {hs_stim, hs_ret, ls_stim, ls_ret, sl, chop, preset} <= 7'b0100100;
+    else {hs_stim, hs_ret, ls_stim, ls_ret, sl, chop, preset} <= switches;
   end
+
+  assign code_on = code_latched;
 
 endmodule

@@ -52,7 +52,7 @@ def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_err
 
 def measure(tmp_path, **options):
     path = write_table(tmp_path / "pulse.txt", pulse_columns(**options))
-    return pulse.figures(read_table(path, pulse.COLUMNS), VDD, 1000.0, 1.0, 20.0)
+    return pulse.figures(read_table(path, pulse.COLUMNS), VDD, 1000.0, 1.0)
 
 
 def test_known_pulse(tmp_path):
@@ -61,8 +61,7 @@ def test_known_pulse(tmp_path):
     assert result["cathodic_ma"] == pytest.approx(1.0, abs=0.005)
     assert result["anodic_ma"] == pytest.approx(0.9, abs=0.005)
     assert result["cap_swing_v"] == pytest.approx(0.55 * 49 / 50, abs=0.002)
-    assert result["analog_overhead_ua"] == pytest.approx(160, abs=2)
-    assert result["overhead_ua"] == pytest.approx(180, abs=2)
+    assert result["overhead_ua"] == pytest.approx(160, abs=2)
     assert result["vb_excursion_mv"] == pytest.approx(12, abs=0.5)
     assert result["vcas_excursion_mv"] == pytest.approx(7, abs=0.5)
 
