@@ -237,8 +237,9 @@ Pulse bench run time
    4. A relative tolerance of 6e-3 saved no time on the overhead deck, and 1e-2
       saved 42% but moved the overhead by 2.5 uA, so 3e-3 stays.
 
-   One pulse run stays over the 6 minutes of the plan, and it is listed as open.
-   The whole CI stays within its 120 CPU-minutes (README).
+   One pulse run stays over the 6 minutes of the plan (468 to 499 s in the CI
+   run of bdb008d, 622 to 667 s in that of 126bfb3), and it
+   is listed as open. The whole CI stays within its 120 CPU-minutes (README).
 
 Flatness windows of the pulse script
    With steps of up to 4 ns the 30 ns between a phase's first two edges holds
@@ -315,3 +316,27 @@ Bridge swing bench slow on the drawn bridge
    their own bench in the driver's configuration, and the swing deck holds one
    bridge: 10 s at tt (``signoff sim`` of the bridge configuration, while
    designing).
+
+One capacitor's low headroom never flagged
+   The controller set COMPLY_ERR on two low decisions in a row. With one
+   blocking capacitor alone too small (5 pF against 100 pF in the model), its
+   ramps read low and the other's did not, so the decisions alternated and
+   nothing was flagged in 20 cycles of either phase (controller bench, while
+   designing). The controller now also counts two low decisions of the same
+   capacitor's ramps in a row.
+
+Electrode test bursts one cycle long
+   A test burst ran nine chopping cycles, not eight, because the burst counter
+   moved the test sequence on and the request followed one edge later
+   (controller bench). The request now changes at the cycle that ends the
+   burst.
+
+Request withdrawn in the pre-set
+   When the host withdrew a request during its pre-set, the controller went
+   straight to the open state, so S1 and S3 opened at the edge where the sink
+   left N. N fell to 0.10 V at ss_cold (preset_abort deck on the previous
+   controller, while designing). The controller now leaves a withdrawn pre-set
+   through the tail, which steers the sink into its dump while chopping goes on
+   for one cycle, and N stays at 1.07 V or more at every corner in the same
+   runs. The low side then closes for two cycles with no sink current, which
+   moves 4.5 to 10 pC through the electrodes against 0.1 to 0.6 pC before.

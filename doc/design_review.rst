@@ -5,7 +5,7 @@ The plan of the driver was reviewed twice before design work by reviewers who ha
 no part in it. They worked concrete cases through it and reported only faults that
 they could show. The first table keeps each finding, the fix taken into the design
 and the test or run that covers it. The figures quoted in the last column are in the
-results table of the README, each with the run that made it.
+results table of the README and in the datasheet, each with the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,10 @@ results table of the README, each with the run that made it.
      - A clock watchdog in phase_gen forces the discharge state after about 1 us
        without a clock edge, which also covers power-up without VDDL.
      - rows clock_loss_discharge and vddl_loss_discharge (electrodes within 20 mV
-       inside 2 us), watchdog_time, watchdog_quiet and powerup_discharge
+       inside 2 us), watchdog_time, watchdog_quiet and powerup_discharge, and
+       powerup_ramp_discharge, the whole driver while VDD rises from 0 in 2 us
+       with VDDL and CLK absent (discharge at every corner, 2.5 to 3.1 pC
+       through the electrodes)
    * - R4
      - At ff_hot the 88.4 pF capacitor with 1.02 mA, duty error and first-edge
        charge swings 0.583 to 0.66 V against 0.60 V.
@@ -87,13 +90,15 @@ results table of the README, each with the run that made it.
      - CODE changed in the interphase unbalances the charge.
      - minor
      - CODE is latched when a pulse leaves discharge and held until it returns.
-     - controller bench with a code change inside a pulse (comes with the
-       controller's self-checking bench, listed as pending)
+     - row logic_bench: the controller's bench checks CODE_ON every cycle with
+       CODE changed in the interphase and in a phase (0 failures)
    * - R11
      - HS_RET opening at the edge where LS_RET closes pulls X to VDD.
      - minor
      - Every change opens switches a cycle before others close.
-     - controller bench (pending); pulse bench anodic flatness
+     - row logic_bench: the controller's bench checks every cycle of every case
+       that no switch closes in the cycle in which another opens (0 failures);
+       pulse bench anodic flatness
    * - S1
      - Unselected bits steered to a dump tied to VDD draw up to 1 mA of overhead at
        low codes, and the overhead row ran only at code 255.
@@ -110,9 +115,12 @@ results table of the README, each with the run that made it.
      - overhead_ua left out the controller's supply current, since the controller
        runs as RTL.
      - serious
-     - overhead_ua adds the 20 uA controller budget as a stated estimate
-       until the routed controller's power is known.
-     - pulse bench controller_estimate_ua; the routed power is pending
+     - The routed controller's current at 10 MHz, from the OpenROAD flow at
+       the typical corner with the inputs held as in steady chopping, is added
+       to the transistor benches' overhead by two goals.
+     - row controller_current (18.65 uA) and the goals
+       overhead_with_controller_ua (189.4 uA) and
+       overhead_low_code_with_controller_ua (197.9 uA)
 
 Review of the first cut
 -----------------------
@@ -142,7 +150,7 @@ the README names. The others come from the review runs in ``doc/review_runs.rst`
        At the first edge S1 opens, then RP opens and the low side closes.
      - row load_flatness on the extracted bridge at every corner, with
        flatness_first_pct printed apart; row low_side_after_s1; the first-edge
-       design deck at 500 Ohm, 1 kOhm and 2 kOhm. Met: load_flatness 3.36% (tt), 6.52% (ss_cold) and 4.66% (ff_hot), of which 3.36, 6.52 and 3.10% after the first edge; the low side closes 0.89 to 1.32 ns after S1 is off. The deck reads -0.79 to +1.45% 10 ns after the first edge on 1 kOhm, +6.2% on 500 Ohm and -25.6% on 2 kOhm, which the README states.
+       design deck at 500 Ohm, 1 kOhm and 2 kOhm. Met: load_flatness 3.36% (tt), 6.52% (ss_cold) and 4.66% (ff_hot), of which 3.36, 6.52 and 3.10% after the first edge; the low side closes 0.89 to 1.32 ns after S1 is off. The deck reads -0.79 to +1.45% 10 ns after the first edge on 1 kOhm, +6.2% on 500 Ohm and -25.6% on 2 kOhm, which the datasheet states.
    * - R13
      - STEER led S1 by 0.6 to 1.0 ns at a phase end while the sink current takes
        0.9 to 2.9 ns to fall, so S1 and S2 opened with about 1 mA still on N.
@@ -151,6 +159,9 @@ the README names. The others come from the review runs in ``doc/review_runs.rst`
        S1 and S2 open.
      - row phase_end_sink_clear (phase_gen bench with dac_sink as STEER's load,
        every corner). Met: the sink is under 10% 95.2 to 98.8 ns before S1 or S2 opens.
+       A request withdrawn in the pre-set now ends through the same tail (row
+       preset_abort_n, lowest N 1.07 V at ss_cold, against 0.10 V before the
+       change, and the controller bench's phase-end checks).
    * - R14
      - The watchdog closed S3 and S4 directly, past the interlock.
      - minor
@@ -172,9 +183,13 @@ the README names. The others come from the review runs in ``doc/review_runs.rst`
      - minor
      - The controller also captures COMP_LOW at the falling edge and checks both
        decisions of a cycle.
-     - rows test_open and test_nominal at every corner; the controller's own
-       bench with one ramp too deep comes with the controller's self-checking
-       bench, which is listed as open. Met: the open is flagged in 5 cycles and the nominal load raises no flag at 3.0 V, at every corner.
+     - rows test_open and test_nominal at every corner, and the controller's
+       bench with one capacitor alone too small in the model. Met: the open is
+       flagged in 5 cycles and the nominal load raises no flag at 3.0 V, at
+       every corner. The controller's bench found that one ramp alone too deep
+       gave alternate low decisions that never set COMPLY_ERR, and the
+       controller now counts two low decisions of one capacitor in a row too
+       (design notes).
    * - R17
      - A longer arm cannot be taken in the electrode test without missing the
        10-cycle limit, so the bias residue stays in the test's first microsecond.
@@ -205,7 +220,10 @@ the README names. The others come from the review runs in ``doc/review_runs.rst`
        the overhead at code 1 and the loss rows, KLU and 4 ns steps, and the
        extracted bridge's fingers merged.
      - the CPU time of every sign-off run, printed by ``.ci/run`` and recorded in
-       the README. Met: 96 CPU-minutes in the CI run that the README names. One pulse run stays at 10 to 11 minutes against the 6 of the plan, which is listed as open.
+       the README. Met: 81 CPU-minutes in the CI run that the README names,
+       with the model, the controller's bench and flow and four planted faults.
+       One pulse run stays at 8 minutes against the 6 of the plan, which is
+       listed as open.
    * - R21
      - After each edge N rose 0.34 to 0.47 V above the waiting P1 or P2,
        forward-biasing junctions of S1 and S2.

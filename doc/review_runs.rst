@@ -236,3 +236,81 @@ moves with the resistors against the transistors. It stays listed in
 signoff/pending as crossing_vth. The powerup_discharge, watchdog_quiet,
 phase_windows, low_side_after_s1 and forced_discharge_order rows also hold at
 every crossing.
+
+Request withdrawn in the pre-set (R13)
+--------------------------------------
+
+The preset_abort deck asks for a cathodic phase and withdraws the request 100 ns
+later, so the controller sees the withdrawal in the pre-set. It prints the
+lowest N after the withdrawal, the largest VB excursion and the charge that
+reaches the electrodes. It ran at the three corners on the controller before
+and after its abort path was changed (``signoff sim`` with the deck in a review
+configuration, while designing, on the extracted bridge of commit 8ae4830 and
+the controller of commit 8ae4830 against the one of commit bdb008d). The deck is
+now a bench of the sign-off with its row preset_abort_n.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, before
+     - ss_cold, before
+     - ff_hot, before
+     - tt, after
+     - ss_cold, after
+     - ff_hot, after
+   * - lowest N (V)
+     - 1.473
+     - 0.101
+     - 4.278
+     - 1.999
+     - 1.073
+     - 4.326
+   * - VB excursion (mV)
+     - 26.8
+     - 11.2
+     - 46.6
+     - 27.2
+     - 17.5
+     - 46.6
+   * - electrode charge (pC)
+     - 0.23
+     - 0.12
+     - 0.57
+     - 7.53
+     - 10.04
+     - 4.49
+
+Before the change S1 and S3 opened at the edge where the sink left N, and N
+collapsed at ss_cold. The tail keeps N above the sink's compliance. The VB
+excursion comes from the steering itself and is the same on both paths. The
+low side closes for two cycles with no sink current, which moves a few
+picocoulombs through the electrodes, 10 uV on the 1 uF electrode.
+
+Model at the crossings (vth_window)
+-----------------------------------
+
+The model bench at the four crossing corners (``signoff sim benches/review.toml
+model`` on the circuits of commit bdb008d, while the datasheet was written)
+shows what the missed VTH window means for a user. The comparator's trip on N
+follows the sink's knee, the N at which the full-scale sink falls 2% below its
+saturated line, because both rest on the same poly resistors. Over 100 pulses
+of 150 us on the nominal load N stays well above the trip, and no compliance
+flag is raised.
+
+=====================  =========  ============  ===========  ============
+Figure                 slow_cold  fast_hot_low  ss, RC low   ff, RC high
+=====================  =========  ============  ===========  ============
+comparator trip (V)    0.818      0.949         0.737        1.084
+sink knee (V)          0.428      0.529         0.421        0.539
+lowest N, 150 us (V)   1.214      1.226         1.150        3.828
+compliance flags       0          0             0            0
+model_agreement (%)    0.22       0.43          0.13         0.32
+=====================  =========  ============  ===========  ============
+
+The trip stays at least 0.31 V above the knee and at least 0.27 V below the
+lowest N (fast_hot_low), so the comparator flags before the sink leaves its
+compliance and raises no flag on the nominal load at every crossing. Both drift
+rows stay below 1e-13 mV there. The fixed 0.80 to 1.00 V window of vth_window is
+still missed at the two crossings of passives against transistors, and the item
+stays listed.

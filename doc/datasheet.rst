@@ -1,0 +1,262 @@
+geopulsedriver datasheet
+========================
+
+geopulsedriver is a SKY130 hard macro that drives the electrodes of an
+implantable phrenic-nerve pacer. It sinks a programmed current of up to 1 mA in
+256 steps of 3.922 uA and delivers it as biphasic pulses. The sink current is
+chopped at 10 MHz between two on-chip 100 pF MIM blocking capacitors. One
+capacitor carries the load current for half a clock period while the other is
+shorted, so neither ever holds more than one half-period of charge and no DC
+path can reach the electrodes. After each pulse the electrodes are shorted, so
+the charge that the pulse left on them decays passively. A test mode checks the
+electrode path for an open.
+
+The analog part runs from VDD on 5 V devices of the PDK. A small controller on
+VDDL sequences the pulse and reaches the analog part through level shifters.
+Nothing is trimmed, so every figure in this datasheet is untrimmed.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 60
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.0 to 5.5 V
+     - bridge, sink, reference, phase generator and comparator
+   * - VDDL
+     - supply
+     - 1.60 to 1.95 V
+     - controller and the low side of the level shifters
+   * - IREF
+     - input
+     - analog
+     - reference current of 7.843 uA (2 LSB) into a cascoded diode
+   * - CLK
+     - input
+     - VDDL
+     - 10 MHz chopping and controller clock, 50% duty
+   * - RST_N
+     - input
+     - VDDL
+     - asynchronous reset, low puts the bridge in discharge
+   * - PHASE[1:0]
+     - input
+     - VDDL
+     - 00 discharge, 01 cathodic, 10 anodic, 11 interphase, sampled at the
+       rising CLK edge
+   * - CODE[7:0]
+     - input
+     - VDDL
+     - amplitude, latched when a pulse leaves discharge and held until it
+       returns
+   * - TEST
+     - input
+     - VDDL
+     - a rising edge in discharge starts the electrode test
+   * - E_STIM, E_RET
+     - analog
+     - 0 to VDD
+     - stimulating and return electrodes
+   * - COMPLY_ERR
+     - output
+     - VDDL
+     - low headroom seen twice in a row in an active phase, cleared when the
+       next phase starts
+   * - TEST_DONE, TEST_OPEN
+     - output
+     - VDDL
+     - electrode test finished, open electrode found
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Least
+     - Typical
+     - Greatest
+   * - VDD (V)
+     - 3.0
+     - 3.6
+     - 5.5
+   * - VDDL (V)
+     - 1.60
+     - 1.8
+     - 1.95
+   * - Temperature (C)
+     - -20
+     - 27
+     - 85
+   * - CLK frequency (MHz), duty 49 to 51%
+     -
+     - 10
+     -
+   * - Electrode load
+     -
+     - 1 kOhm in series with 1 uF
+     -
+   * - Phase length at full scale (us)
+     -
+     - 150
+     -
+
+The sign-off corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C,
+VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL
+1.95 V, resistors and capacitors low). Full scale also holds at 2.7 V at
+ss_cold, which is printed as a stretch figure and gates nothing.
+
+Using the driver
+----------------
+
+The figures in this section come from the CI run of commit bdb008d, whose every
+row is in the table under Characteristics, unless another run is named.
+
+Hold RST_N low while the supplies come up. With VDDL or the clock absent the
+phase generator puts the bridge in discharge on its own, and a VDD ramp from 0
+in 2 us ends in discharge at every corner with 2.5 to 3.1 pC through the
+electrodes (powerup bench).
+
+A pulse starts when PHASE leaves 00. The controller latches CODE, enables the
+selected bits of the sink into their dump and opens the electrode short. The
+sink's bias takes about 1.5 us to settle after the enable, so you should ask for
+interphase (11) at least 1.5 us before the first active phase. A typical pulse
+is therefore interphase for 1.5 us, cathodic (01) for the phase length,
+interphase for the gap between phases, anodic (10) for the same length and
+discharge (00). CODE must not change the charge balance of a pulse, so it is
+held from the start of the pulse until it returns to discharge, whatever the
+host drives in between.
+
+Each active phase starts with one pre-set cycle. The replica switch RP holds the
+bridge node X where the load will hold it, through RREP, a poly resistor that
+stands for the 1 kOhm electrode, while the sink is steered into N and the low
+side is still open. The low side closes at the first falling CLK edge after the
+pre-set, so the load current starts within a few nanoseconds. A phase ends in
+four cycles: the sink is steered into its dump while chopping goes on for one
+more cycle, the capacitor switches open, the low side opens, and the capacitors
+are shorted. If the host withdraws a request during its pre-set, the phase ends
+the same way.
+
+The comparator decides at every CLK edge whether N, the sink node, has fallen
+below VTH (about 0.89 V). The controller ignores the first pair of decisions of
+each phase. Two low decisions in a row, of the two half-periods or of one
+capacitor's ramps, set COMPLY_ERR, which stays set until the next phase starts.
+COMPLY_ERR tells you that the load or the amplitude leaves too little headroom
+for the programmed current.
+
+A rising TEST edge in discharge runs the electrode test: two cycles with the
+sink in its dump, a pre-set, up to eight cycles of cathodic current at full
+scale, then the same anodic, then discharge. TEST_OPEN rises when the
+comparator sees low headroom twice in a row, which a 100 kOhm open electrode
+gives within 5 cycles of the sampled TEST edge. TEST_DONE rises when the test
+returns to discharge.
+
+If no CLK edge reaches the phase generator for 0.37 to 1.07 us, it forces
+discharge on its own. It steers the sink into its dump first, then opens the
+capacitor switches, and shorts the electrodes within 1.08 us of the last edge
+(clock_loss and vddl_loss benches).
+
+The replica stands for the 1 kOhm bench load. On other loads the first 10 to
+20 ns of each phase settle with the load's own resistance: 10 ns after the
+first edge the load current is 6% high on 500 Ohm, and 14% and 26% low on
+1.5 kOhm and 2 kOhm (first-edge review run at tt in the review runs).
+
+Main curves
+-----------
+
+The plots are drawn by ``analysis/figures.py`` from the CI run of commit
+bdb008d. The full-scale biphasic pulse at tt, 10 us of each phase as the transistor
+benches run it, with the load current on top and both blocking capacitors'
+voltages below. Each capacitor ramps for one half-period and is shorted for the
+next.
+
+.. image:: pulse_tt.png
+
+The first chopping edges of the cathodic phase at tt, against the setting and
+the 10% band of the load-flatness row. The row leaves out 10 ns on both sides of
+every switching edge.
+
+.. image:: first_edge_tt.png
+
+DNL at the 127 to 128 carry under 30 fixed-seed mismatch samples at each
+corner.
+
+.. image:: dnl_carry.png
+
+The drawn bridge, drawn by ``layout/hfcs_bridge_png.py`` from the layout
+script's GDS: the two blocking capacitors as interleaved MIM rows with a
+dummy ring, and the switches along one edge.
+
+.. image:: hfcs_bridge_layout.png
+
+Characteristics
+---------------
+
+Every row of the specification and every own row of the design is in the table
+below, at every corner where it runs, with its limit, its figure, the level that
+made it and its status in the sign-off run named above the table. The levels
+are:
+
+model
+   the real-number SystemVerilog model with the controller RTL in the loop,
+   whose parameters come from block simulations at the same corner (sink,
+   reference, comparator and the extracted bridge)
+schematic
+   transistors from the blocks' SPICE netlists, with estimated wire loads
+extracted bridge
+   transistors, with the bridge simulated from its extracted layout (Magic,
+   capacitance only) and every other block from its schematic
+RTL in Icarus
+   the controller's self-checking bench and reset test
+routed controller
+   the controller through the stock OpenROAD flow on sky130_fd_sc_hd
+sum of rows
+   a goal that adds figures of other rows
+
+The transistor benches run the controller RTL inside ngspice through d_cosim,
+with real edges into the level shifters. Each pulse figure on transistors is
+taken from 10 us phases, and the 150 us phases at 20 Hz run on the model.
+
+.. include:: datasheet_rows.rst
+
+Model
+-----
+
+The model (``model/hfcs_driver_model.sv``) solves each half-period and each gap
+between pulses in closed form, with the sink current from the code, the measured
+LSB and the sink's output conductance and knee, the switch resistances of the
+extracted bridge, both blocking capacitors, the electrode as 1 kOhm in series
+with 1 uF, and the passive discharge through the electrode short. The
+controller RTL runs in the loop and sees the comparator's decisions from the
+modelled N against the comparator's measured trip. The model bench measures the
+blocks at the corner, runs 100 biphasic pulses (150 us cathodic, 2 us
+interphase, 150 us anodic at 20 Hz) and 100 cathodic-only pulses, and compares
+the model's mean cathodic current over a 1 us window with a whole-driver
+transistor run of the same window. The drift rows are the electrode voltage just
+before the 101st pulse against the same before the first.
+
+Limits
+------
+
+These items stand open in the sign-off, and you may meet them:
+
+- VTH follows the poly resistors as the sink's compliance does, so at the
+  crossings of the corners where resistors and transistors move apart it leaves
+  its 0.80 to 1.00 V window (0.738 V at ss with resistors low, 1.083 V at ff
+  with resistors high, crossing review runs). The comparator still trips at
+  least 0.31 V above the sink's knee there, and the model raises no flag on the
+  nominal load at those crossings (review runs).
+- The conduction gap between the capacitor switches (0.44 to 0.70 ns) is
+  measured on the schematic bridge only, and the lowest N around the edges on
+  the extracted one (0.99 V at ss_cold).
+- The replica in the pre-set stands for the 1 kOhm bench load, so other loads
+  settle over the first 10 to 20 ns of each phase (Using the driver).

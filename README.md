@@ -25,92 +25,48 @@ The bridge is drawn (`layout/hfcs_bridge.py`) and signed off extracted. Its pict
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 126bfb3 with an empty HOME, which ended with `SIGNOFF PASS` for the bridge and `SIGNOFF OPEN` for the driver. The driver's benches simulate every analog block as transistors from its schematic, except the bridge, which is its extracted layout (Magic, capacitance only, parallel fingers merged). The controller runs as RTL in Icarus. The model is not built yet. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low).
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit bdb008d with an empty HOME, which ended with `SIGNOFF PASS` for both the bridge and the driver. The driver's benches simulate every analog block as transistors from its schematic, except the bridge, which is its extracted layout (Magic, capacitance only, parallel fingers merged). The controller runs as RTL in Icarus inside ngspice. The drift rows come from the real-number model, whose parameters the model bench measures on the blocks at the same corner. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). The datasheet (`doc/datasheet.rst`) has every row at every corner from the same run.
 
-| Row | Limit | tt | ss_cold | ff_hot | Level | State |
-|---|---|---|---|---|---|---|
-| function_typical, function_corners (anodic_ma) | 0.95 to 1.05 mA | 1.005 | 1.003 | 1.014 | bridge extracted | met |
-| fullscale (cathodic_ma) | 0.95 to 1.05 mA | 1.005 | 1.003 | 1.012 | bridge extracted | met |
-| dnl_carry, range of 30 samples | -0.5 to 0.5 LSB | 90 samples from -0.273 to +0.223 | | | schematic | met |
-| cap_swing | at most 0.6 V | 0.500 | 0.445 | 0.577 | bridge extracted | met |
-| cap_swing_bridge (bridge alone) | at most 0.6 V | 0.486 | 0.435 | 0.548 | extracted | met |
-| load_flatness | at most 10% | 3.36 | 6.52 | 4.66 | bridge extracted | met |
-| drift | -50 to 50 mV | | | | model | not built, pending |
-| test_open (flag_cycles) | at most 10 cycles | 5 | 5 | 5 | bridge extracted | met |
-| test_nominal at 3.0 V (false_flags) | 0 | 0 | 0 | 0 | bridge extracted | met |
-| overhead | at most 200 uA | 190.8 | | | bridge extracted | met (includes a 20 uA controller estimate) |
-| fullscale_2v7 (stretch) | 0.95 to 1.05 mA | | 1.003 | | bridge extracted | printed, gates nothing |
-| model_agreement | at most 2% | | | | model | not built, pending |
-| logic_bench, logic_reset, flow rows | 0 failures, 0 unknowns, routed with no negative slack | | | | logic | not built, pending |
+| Row | Limit | tt | ss_cold | ff_hot | Level |
+|---|---|---|---|---|---|
+| function_typical, function_corners (anodic_ma) | 0.95 to 1.05 mA | 1.005 | 1.003 | 1.014 | bridge extracted |
+| fullscale (cathodic_ma) | 0.95 to 1.05 mA | 1.005 | 1.003 | 1.012 | bridge extracted |
+| dnl_carry, 30 samples a corner | -0.5 to 0.5 LSB | -0.235 to 0.189 | -0.273 to 0.223 | -0.200 to 0.156 | schematic |
+| cap_swing | at most 0.6 V | 0.500 | 0.445 | 0.577 | bridge extracted |
+| cap_swing_bridge (bridge alone) | at most 0.6 V | 0.486 | 0.435 | 0.548 | extracted |
+| load_flatness | at most 10% | 3.36 | 6.52 | 4.66 | bridge extracted |
+| drift (100 biphasic pulses of 150 us at 20 Hz) | -50 to 50 mV | below 1e-15 | below 1e-15 | below 1e-15 | model |
+| test_open (flag_cycles) | at most 10 cycles | 5 | 5 | 5 | bridge extracted |
+| test_nominal at 3.0 V (false_flags) | 0 | 0 | 0 | 0 | bridge extracted |
+| overhead, transistors | at most 200 uA | 170.8 | | | bridge extracted |
+| overhead with the routed controller (goal) | at most 200 uA | 189.4 | | | sum |
+| fullscale_2v7 (stretch) | 0.95 to 1.05 mA | | 1.003 | | bridge extracted |
+| model_agreement | at most 2% | 0.058 | 0.300 | 0.729 | model against transistors |
+| logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | | | RTL in Icarus |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0 violations, 0.301 ns slow, 0.191 ns fast | | | routed controller |
 
-The driver's own rows, every one met:
+Every row is met, and every own row of the design too. The drift is nil to the model's precision, because the passive discharge through the electrode short (270 to 347 Ohm) and the 1 kOhm load empties the 1 uF electrode with a time constant of about 1.3 ms against the 50 ms between pulses. The model's own figures over the 150 us pulses are 1.0024 to 1.0096 mA of mean cathodic current, 0.44 to 0.56 V of capacitor swing and N no lower than 1.27 V (ss_cold), with no compliance flag. The routed controller draws 18.65 uA at 10 MHz at the typical corner with its inputs held, as in steady chopping, which the goals add to the transistor overhead: 189.4 uA at full scale and 197.9 uA at code 1 (overhead_low_code, 179.3 uA on transistors).
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| flatness after the first edge, in steady chopping (printed, pulse bench) | | 3.36, 2.99 | 6.52, 2.71 | 3.10, 4.66 |
-| overhead_low_code (code 1) | at most 200 uA | 199.3 | | |
-| nonoverlap_min, nonoverlap_max | 0.3 to 0.9 ns | 0.602 to 0.656 | 0.683 to 0.751 | 0.491 to 0.531 |
-| nonoverlap_max_mismatch, nonoverlap_min_mismatch (30 samples) | 0.3 to 0.9 ns | | up to 0.773 | down to 0.455 |
-| phase_end_sink_clear (sink under 10% before S1 or S2 opens) | at least 0 ns | 96.6 | 95.2 | 98.8 |
-| low_side_after_s1 (first edge) | at least 0 ns | 1.12 | 1.32 | 0.89 |
-| conduction_gap_n (lowest N at the edges) | at least 0.75 V | 1.76 | 0.99 | 3.85 |
-| forced_discharge_order (watchdog) | at least 0 ns | 1.36 | 1.66 | 0.75 |
-| forced_discharge_sink (sink left on N when the watchdog opens S2) | at most 10% | 0.04 | 0.02 | 3.79 |
-| watchdog_time | 300 to 1500 ns | 692 | 1070 | 368 |
-| clock_loss_discharge, vddl_loss_discharge | at most 2000 ns | 699 | 1080 | 366 |
-| comparator_offset, comparator_kickback | at most 30 mV, 10 mV | 0.88, 0.72 | 1.09, 0.40 | 1.53, 1.97 |
-| comparator_offset_mismatch (30 samples) | at most 30 mV | | | up to 11.96 |
-| vth_window | 0.80 to 1.00 V | 0.889 | 0.895 | 0.902 |
-| switch_high_side, switch_low_side, switch_capacitor | 50, 60, 60 Ohm | | 38.3, 53.2, 53.0 (worst) | |
-
-The pulse bench also prints junction_forward_v, the largest forward bias of any capacitor-switch junction, which is under 0.1 mV at every corner. The other own rows (phase windows, strobe lead, STEER lead, watchdog quiet, power-up discharge, shifter delays and crossing, msb_weight) are met at every corner in the same run. Both planted faults are caught: bit 7 given 127 units (`tests/faults/msb_short_unit.patch`) fails dnl_carry, and the n-well of S3_P tied to P1 in the layout script (`tests/faults/bridge_well_tie.patch`) fails LVS. The review runs, the crossings of the ranges among them, are in `doc/review_runs.rst`. The 2 kOhm load reads 23% low 10 ns after each phase's first edge there, because the replica stands for the 1 kOhm bench load.
+Four planted faults are caught in the same run: bit 7 given 127 units (`tests/faults/msb_short_unit.patch`) fails dnl_carry, the electrode short SL drawn with its widths and lengths exchanged (`tests/faults/short_switch_swapped.patch`, schematic and layout alike) fails drift_cathodic with 62.8 mV at ff_hot, both pre-sets encoded as chopping (`tests/faults/preset_closes_low_side.patch`) fails logic_bench with 140 failed checks, and the n-well of S3_P tied to P1 in the layout script (`tests/faults/bridge_well_tie.patch`) fails LVS. The review runs, the crossings of the ranges among them, are in `doc/review_runs.rst`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help` describes it). It judges the benches, the layout and the logic against the specification's rows in `signoff/driver.limits.toml` and `signoff/bridge.limits.toml`, copies of the locked limits. `signoff/driver.toml` holds the driver's benches and own rows, and `signoff/bridge.toml` the drawn bridge, with its DRC, LVS and its row on the extracted bridge alone. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help` describes it). It judges the benches, the layout, the model and the logic against the specification's rows in `signoff/driver.limits.toml` and `signoff/bridge.limits.toml`, copies of the locked limits. `signoff/driver.toml` holds the driver's benches, own rows, goals and planted faults, and `signoff/bridge.toml` the drawn bridge, with its DRC, LVS and its row on the extracted bridge alone. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
+
+`signoff run --release` on each configuration, on the same clean clone of commit bdb008d after its CI run, ended with `SIGNOFF PASS` for the bridge and for the driver, with the same figures. What still stands is the project's own list in `signoff/pending`, which the release bars do not judge: VTH leaves its 0.80 to 1.00 V window at the crossings of passives against transistors, although the comparator still trips at least 0.31 V above the sink's knee there (review runs); the conduction gap itself is measured on the schematic bridge only, because the extracted bridge's devices carry no names; and one pulse run takes about 8 minutes against the 6 of the plan after three recorded attempts (design notes).
 
 ## Quick start
 
-On a fresh machine of the project's kind, these two commands do all the set-up (system packages, the controller build for the simulator, the bridge layout and its extraction, a Python environment with numpy, pytest and matplotlib). The first runs one full-scale pulse of the whole driver at the typical corner, says what it is running, and prints the pulse's figures and rows when the run ends (about 11 minutes on one core). The second runs the tests.
+On a fresh machine of the project's kind, these two commands do all the set-up (system packages, the controller build for the simulator, the bridge layout and its extraction, a Python environment with numpy, pytest and matplotlib). The first runs one full-scale pulse of the whole driver at the typical corner, says what it is running, and prints the pulse's figures and rows when the run ends (about 8 minutes on one core). The second runs the tests.
 
 ```
 make pulse
 make test
 ```
 
-`make pulse CORNER=ss_cold` runs the pulse at another corner, `make bench BENCH=phase_gen CORNER=ss_cold` runs any bench at one corner, and `make signoff` runs the whole sign-off of both configurations. `.ci/run` does what CI does: it builds everything from source, runs `make test` and runs `signoff run` on every configuration in `signoff/`, printing the CPU time of each.
+`make pulse CORNER=ss_cold` runs the pulse at another corner, `make bench BENCH=phase_gen CORNER=ss_cold` runs any bench at one corner, and `make signoff` runs the whole sign-off of both configurations. `make model CORNER=tt` runs the model bench (block figures, 100-pulse drift and the short transistor window, about 2 minutes), `make logic` runs the controller's bench and reset test in Icarus, and `make flow` runs the controller through the stock OpenROAD flow (about 2 minutes). `make figures` draws the datasheet's plots from the last sign-off run of the driver. `.ci/run` does what CI does: it builds everything from source, runs `make test` and runs `signoff run` on every configuration in `signoff/`, printing the CPU time of each.
 
-## Ports
-
-| Port | Direction | Domain | Function |
-|---|---|---|---|
-| VDD, VSS | supply | 3.0 to 5.5 V | bridge, DAC, phase generator, comparator |
-| VDDL | supply | 1.60 to 1.95 V | controller and the low side of the level shifters |
-| IREF | input | analog | bench current of 7.843 uA (2 LSB) into a cascoded diode |
-| CLK | input | VDDL | 10 MHz chopping and controller clock, 50% duty |
-| RST_N | input | VDDL | asynchronous reset, low puts the bridge in discharge |
-| PHASE[1:0] | input | VDDL | 00 discharge, 01 cathodic, 10 anodic, 11 interphase, sampled at the rising CLK edge |
-| CODE[7:0] | input | VDDL | amplitude, latched when a pulse leaves discharge and held until it returns |
-| TEST | input | VDDL | a rising edge in discharge starts the electrode test |
-| E_STIM, E_RET | analog | 0 to VDD | stimulating and return electrodes |
-| COMPLY_ERR | output | VDDL | two consecutive low-headroom decisions in an active phase, cleared when the next phase starts |
-| TEST_DONE, TEST_OPEN | output | VDDL | test finished, open electrode found |
-
-The transistor-level top (`circuits/hfcs_driver.spice`) holds the analog blocks and the level shifters. Its control inputs are the controller's outputs: the latched code gated by the DAC enable (CODE0 to CODE7) and the switch requests HS_STIM, HS_RET, LS_STIM, LS_RET, SL, CHOP and PRESET.
-
-## Operation
-
-A pulse leaves discharge when PHASE asks for anything else. The controller then latches CODE, enables the selected bits into their dump and opens SL. Because the DAC's bias takes about 1.5 us to settle after the enable, you should ask for interphase (11) at least 1.5 us before the first active phase. The controller waits at least two cycles in any case.
-
-Each active phase starts with a pre-set cycle. The phase's high side is already on, S1 and S3 are closed, the sink is steered into N, and the replica switch RP joins X to VDD through RREP, a kit poly resistor that stands for the electrode. X, P1, P2 and N settle where the load will hold them while the low side is still open, so no current reaches the electrodes in the pre-set. At the first falling CLK edge S1 opens, then RP opens and the low side closes, and S2 closes. From then on CLK high closes S1 and S4 and CLK low closes S2 and S3, and every closing gate waits until the opening gate has crossed its off level. The non-overlap is 0.49 to 0.75 ns over the corners.
-
-A phase ends in four cycles. The sink is steered into its dump while chopping goes on for one more cycle, then S1 and S2 open, then the low side opens, then S3 and S4 close. Every change of state opens switches one cycle before others close.
-
-The comparator decides at every CLK edge, from N at the end of the capacitor ramp, whether N has fallen below VTH (0.89 to 0.90 V over the corners). The controller reads the decisions of both half-periods and ignores the first pair of each phase. In test mode a rising TEST edge in discharge runs code 255 for up to eight cycles of each phase, and two consecutive low decisions set TEST_OPEN.
-
-If no CLK edge reaches the phase generator for 0.37 to 1.07 us (VDDL or the clock lost), it forces the discharge state on its own. It steers the sink into its dump first and opens S1 and S2 18 to 31 ns later, and then closes S3 and S4 only after S1, S2 and the low sides are off.
-
-The replica stands for the 1 kOhm bench load. On other loads the first 10 to 20 ns of each phase settle with the load resistance, so the load current 10 ns after the first edge is 6% high on 500 Ohm and 14% and 26% low on 1.5 kOhm and 2 kOhm (first-edge review run at tt).
+The datasheet (`doc/datasheet.rst`) describes the pins, the operating conditions and how to run a pulse. Its table of every row (`doc/datasheet_rows.rst`) is written by `analysis/datasheet_table.py` from a sign-off run, and its plots by `analysis/figures.py`, both from the CI run named above.
 
 ## Benches and runs
 
@@ -120,11 +76,16 @@ The replica stands for the 1 kOhm bench load. On other loads the first 10 to 20 
 | overhead | whole driver chopping for 2 us at code 1 | overhead_ua |
 | test_open, test_nominal | whole driver in test mode on 100 kOhm or 1 kOhm with 1 uF | flag_cycles, false_flags |
 | clock_loss, vddl_loss | whole driver with the clock or VDDL lost 1 us into a cathodic phase | shorted_after_ns |
+| preset_abort | whole driver with a cathodic request withdrawn in its pre-set | n_lowest_v, vb_kick_mv, electrode_charge_pc |
+| powerup | whole driver while VDD rises from 0 in 2 us, VDDL and CLK absent | powerup_ramp_discharge, electrode_charge_pc |
+| model | command: block figures at the corner (sink, reference, comparator, extracted bridge), the model over 100 biphasic and 100 cathodic-only pulses, and a short whole-driver window | drift_mv, drift_cathodic_mv, agreement_pct |
+| logic | command: the controller's self-checking bench around the model, and its reset test, in Icarus | failures, reset_unknowns |
+| flow | command: the controller through the stock OpenROAD flow on sky130hd, slow and fast corners with a 5% derate, power at typical | route_violations, slack_slow_ns, slack_fast_ns, current_ua |
 | dnl | ref_mirror and dac_sink, N held at 1.2 V, one operating point at each of codes 0, 1, 127, 128 and 255 | carry_dnl_lsb, msb_ratio, fullscale_ua, vth_v |
 | phase_gen | phase_gen through the level shifters, loaded by the bridge, a full-scale sink, the reference and the comparator, over a cathodic and an anodic phase | non-overlap, phase windows, first edge, phase end, strobe, watchdog |
 | nonoverlap_mismatch | phase_gen chopping into the bridge, short | non-overlap under mismatch |
 | comply_comp | comparator with its VTH from ref_mirror, N ramped 60 mV about VTH | offset, kickback |
-| hfcs_bridge, level_shift | one block with its next stage as load | switch resistances, capacitor swing, shifter delays |
+| hfcs_bridge, bridge_switches, level_shift | one block with its next stage as load | capacitor swing, switch resistances, shifter delays |
 
 The whole-driver benches run the controller RTL (`rtl/drv_ctrl.sv`) inside ngspice through d_cosim and Icarus. Its outputs reach the level shifters through sky130_fd_sc_hd__buf_2 cells with real edges. The measurement scripts in `analysis/` read the tables that the decks write and print `name = value` lines.
 
@@ -132,22 +93,26 @@ The design review's runs are make targets (`review-first-edge`, `review-loads`, 
 
 ## CI time
 
-CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI is held to 120 CPU-minutes. In the CI run of commit 126bfb3 on 8 cores, the bridge's sign-off took 769 CPU-seconds and the driver's 4973, 96 CPU-minutes together, and the whole run took 1101 s of wall time, of which the build and the tests took 23 s. The runs of that sign-off, each a single ngspice run on one thread, took these wall times with the other runs sharing the 8 cores:
+CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI is held to 120 CPU-minutes. In the CI run of commit bdb008d on 8 cores, the bridge's sign-off took 40 CPU-seconds and the driver's 4844, 81 CPU-minutes together, and the whole run took 888 s of wall time, of which the build and the tests took about 20 s. The runs of that sign-off, each a single ngspice, Icarus or OpenROAD run on one thread, took these wall times with the other runs sharing the 8 cores:
 
 | Bench | Runs | Time of one run | Sum |
 |---|---|---|---|
-| pulse | 4 (three corners and the 2.7 V row) | 622 s at tt, 667 s at most | 42.3 min |
-| hfcs_bridge, extracted as Magic writes it (bridge configuration) | 3 | 217 s at tt, 314 s at most | 12.4 min |
-| test_open, test_nominal | 3 each | 136 s, 132 s at tt | 12.8 min |
-| nonoverlap_mismatch | 60 samples | 14 s at most | 9.6 min |
-| clock_loss, vddl_loss | 3 each | 57 s, 62 s at tt | 6.3 min |
-| comply_comp | 3 and 30 samples | 7 s | 3.9 min |
-| phase_gen | 3 | 73 s at tt | 3.5 min |
-| overhead | 1 | 92 s | 1.5 min |
-| dnl | 3 and 90 samples | 1 s | 1.2 min |
-| hfcs_bridge (merged), level_shift | 3, 4 | 4 s, 2 s at tt | 0.3 min |
+| pulse | 4 (three corners and the 2.7 V row) | 468 s at tt, 499 s at most | 32.4 min |
+| nonoverlap_mismatch | 60 samples | 9 s at most | 8.6 min |
+| test_open, test_nominal | 3 each | 86 s, 81 s at tt | 8.0 min |
+| planted fault short_switch_swapped (the model bench again) | 3 | 108 s at tt, 137 s at most | 5.8 min |
+| model | 3 | 104 s at tt, 129 s at most | 5.6 min |
+| clock_loss, vddl_loss | 3 each | 45 s, 53 s at tt | 4.9 min |
+| comply_comp | 3 and 30 samples | 7 s | 3.8 min |
+| phase_gen | 3 | 61 s | 3.0 min |
+| preset_abort | 3 | 47 s at tt | 2.3 min |
+| dnl, and the planted fault msb_short_unit | 93 and 90 | 1 s | 2.0 min |
+| flow | 1 | 106 s | 1.8 min |
+| powerup | 3 | 24 s | 1.2 min |
+| overhead | 1 | 59 s | 1.0 min |
+| hfcs_bridge (bridge configuration), bridge_switches, level_shift, logic, the logic fault | 3, 3, 4, 1, 1 | 7 s at most | 0.6 min |
 
-The planted faults rerun their rows on top of these. One pulse run takes 10 to 11 minutes, over the 6 minutes of the plan, which stays listed in `signoff/pending`.
+The planted layout fault fails LVS and runs no bench. One pulse run takes about 8 minutes, over the 6 minutes of the plan, which stays listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -155,9 +120,11 @@ The planted faults rerun their rows on top of these. One pulse run takes 10 to 1
 |---|---|
 | circuits | one SPICE subcircuit a block, and the top level |
 | rtl | the controller in SystemVerilog |
+| model | the real-number model of the driver in SystemVerilog |
+| flow | the controller's OpenROAD flow script, its configuration, constraints and report script |
 | layout | the bridge's klayout.db script, its picture script, and the finger merge of its extracted netlist |
 | benches | ngspice decks, and `review.toml` for the review runs |
-| analysis | measurement scripts |
+| analysis | measurement scripts, the model and controller bench commands, and the datasheet's table and plot scripts |
 | tests | tests of the scripts, their inputs in tests/cases, and planted faults in tests/faults |
 | signoff | sign-off configurations, the locked limits and the pending list |
-| doc | design review, design notes, review runs and the layout picture |
+| doc | datasheet with its generated table and plots, design review, design notes, review runs and the layout picture |
