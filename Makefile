@@ -40,9 +40,9 @@ layout: build/layout/hfcs_bridge.gds build/layout/hfcs_bridge_merged.spice
 build/layout/hfcs_bridge.gds: layout/hfcs_bridge.py
 	$(PYTHON_EXE) layout/hfcs_bridge.py
 
-build/layout/hfcs_bridge_merged.spice: build/layout/hfcs_bridge.gds layout/merge_fingers.py
+build/layout/hfcs_bridge_merged.spice: build/layout/hfcs_bridge.gds layout/merge_fingers.py circuits/hfcs_bridge.spice
 	signoff extract signoff/bridge.toml hfcs_bridge
-	$(PYTHON_SYSTEM) layout/merge_fingers.py build/extracted/hfcs_bridge.spice $@
+	$(PYTHON_SYSTEM) layout/merge_fingers.py build/extracted/hfcs_bridge.spice $@ --schematic circuits/hfcs_bridge.spice
 
 # layout picture for the docs, committed
 layout-png: build/layout/hfcs_bridge.gds

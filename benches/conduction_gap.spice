@@ -2,7 +2,8 @@
 .include benches/phase_gen_rig.spice
 
 * The gap is read from the channel currents of S1 and S2, because a meter at the bridge's N also carries
-* the bridge's own junctions. The probes name the schematic's devices, so run this deck with --schematic.
+* the bridge's own junctions. make review-gap runs it on the schematic bridge with its estimates, and the
+* phase_gen bench takes the same gap on the extracted one.
 .save v(n) i(vsink_meter)
 + @m.xbridge.xs1_n.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbridge.xs1_p.msky130_fd_pr__pfet_g5v0d10v5[id]
 + @m.xbridge.xs2_n.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbridge.xs2_p.msky130_fd_pr__pfet_g5v0d10v5[id]

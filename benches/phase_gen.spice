@@ -3,6 +3,8 @@
 .save v(rail) v(clk) v(s1) v(s1_b) v(s2) v(s2_b) v(s3) v(s3_b) v(s4) v(s4_b) v(steer) v(den) v(stb)
 + v(hss_b) v(hsr_b) v(lss) v(lss_b) v(lsr) v(lsr_b) v(slg) v(rp_b) v(n) v(xphase.dog)
 + i(vsink_meter)
++ @m.xbridge.xs1_n.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbridge.xs1_p.msky130_fd_pr__pfet_g5v0d10v5[id]
++ @m.xbridge.xs2_n.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xbridge.xs2_p.msky130_fd_pr__pfet_g5v0d10v5[id]
 
 .control
 set num_threads=1
@@ -97,6 +99,26 @@ meas tran sink_full avg sink_ma from=1600n to=1990n
 let threshold = 0.1 * sink_full
 meas tran gap_n_min_v min v(n) from=1595n to=1990n
 
+* conduction gap from the channel currents of S1 and S2, at every steady edge of the cathodic phase
+* The merged extraction names its devices after the schematic, so the same probes serve both.
+echo "measuring the conduction gap"
+let s1_ma = (@m.xbridge.xs1_n.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xbridge.xs1_p.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e3
+let s2_ma = (@m.xbridge.xs2_n.msky130_fd_pr__nfet_g5v0d10v5[id] + @m.xbridge.xs2_p.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e3
+let conduction_gap_ns = 0
+let index = 0
+while index < 8
+  let start = edge_time[index] - 5n
+  if (index % 2) eq 0
+    meas tran gap_start when s2_ma=$&threshold fall=1 td=$&start
+    meas tran gap_end when s1_ma=$&threshold rise=1 td=$&start
+  else
+    meas tran gap_start when s1_ma=$&threshold fall=1 td=$&start
+    meas tran gap_end when s2_ma=$&threshold rise=1 td=$&start
+  end
+  let conduction_gap_ns = max(conduction_gap_ns, (gap_end - gap_start) * 1e9)
+  let index = index + 1
+end
+
 * first edge of the phase: S1 opens, then RP opens and the low side closes
 echo "measuring the first edge"
 meas tran first_s1_off when s1=0.5 fall=1 td=1545n
@@ -179,7 +201,7 @@ echo "results"
 print powerup_discharge
 print nonoverlap_min_ns nonoverlap_max_ns
 print phase1_ns phase2_ns phase_mismatch_ns
-print sink_full gap_n_min_v
+print sink_full gap_n_min_v conduction_gap_ns
 print ls_after_s1_ns rp_lead_ns s2_after_s1_ns
 print steer_lead_ns sink_clear_ns end_ls_after_ns end_short_after_ns
 print strobe_lead_ns strobe_width_ns

@@ -255,8 +255,5 @@ These items stand open in the sign-off, and you may meet them:
   with resistors high, crossing review runs). The comparator still trips at
   least 0.31 V above the sink's knee there, and the model raises no flag on the
   nominal load at those crossings (review runs).
-- The conduction gap between the capacitor switches (0.44 to 0.70 ns) is
-  measured on the schematic bridge only, and the lowest N around the edges on
-  the extracted one (0.99 V at ss_cold).
 - The replica in the pre-set stands for the 1 kOhm bench load, so other loads
   settle over the first 10 to 20 ns of each phase (Using the driver).

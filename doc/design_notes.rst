@@ -270,6 +270,14 @@ Metal stubs too close on narrow devices
    On SL and RP the two met3 stubs at the quarters of the device came 0.15 um
    apart. Devices narrower than four stub widths put their stubs at the ends.
 
+Switch currents nameless on the extracted bridge
+   Magic names its instances by number, so the conduction gap, which is read
+   from the channel currents of S1 and S2, could only be taken on the schematic
+   bridge. The finger merge now gives each merged instance the name and the
+   drain side of the schematic device that it stands for, and fails if no
+   device or two devices match, so the phase_gen bench reads the gap on the
+   extracted bridge with the schematic's probes.
+
 Coupling of the top-plate straps
    With 22 um met4 straps over the MIM top plates, Magic reported 3.43 pF from P1
    and P2 to X beside the MIMs themselves, since it counts met4 over capm as

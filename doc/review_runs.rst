@@ -119,8 +119,9 @@ Conduction gap (R19, schematic)
 ``make review-gap``, the phase_gen bench's circuit on the schematic bridge,
 reading the channel currents of S1 and S2. The gap runs from one switch's
 current falling under 10% of full scale to the other's rising above it. The
-sign-off row conduction_gap_n reads the lowest N on the extracted bridge, whose
-devices carry other names.
+phase_gen bench of the sign-off now reads the same gap on the extracted bridge
+(row conduction_gap), since the merged extraction names its devices after the
+schematic, and the extracted bridge's gap is longer by up to 0.12 ns.
 
 ==================  =====  =======  ======
 Figure              tt     ss_cold  ff_hot

@@ -4,7 +4,9 @@
 Magic writes each transistor finger and each MIM unit as its own instance, which made the whole-driver
 decks about twice as slow. Fingers with the same model, size and nets become one kit instance with
 m = mult = N and the mean junction area and perimeter of a finger, and a unit whose two plates are the
-same net (a dummy) is dropped. Wiring capacitors are kept as they are.
+same net (a dummy) is dropped. Wiring capacitors are kept as they are. Given the schematic, each merged
+instance takes the name and the drain side of the schematic device it stands for, so that a bench can
+probe a switch's channel current on the extracted bridge as on the schematic.
 """
 
 import argparse
@@ -38,7 +40,44 @@ def number(text):
         raise NetlistError(f"{text!r} is not a plain number") from None
 
 
-def merge(lines):
+def schematic_devices(lines):
+    """Name, model, nets, width and length of each kit device of a hand-written subcircuit."""
+    devices = []
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*") or words[0].startswith("+") or not words[0].lower().startswith("x"):
+            continue
+        model_index = next((i for i, word in enumerate(words) if word in MOS + (CAPACITOR,)), None)
+        if model_index is None:
+            continue
+        values = parameters(words[model_index + 1:])
+        devices.append({"name": words[0], "model": words[model_index], "nets": words[1:model_index],
+                        "w": number(values["w"]), "l": number(values["l"]), "m": int(number(values.get("m", "1")))})
+    return devices
+
+
+def schematic_match(devices, model, nets, width, length, count):
+    """The one schematic device that a merged group stands for."""
+    found = []
+    for device in devices:
+        if device["model"] != model or device["w"] != number(width) or device["l"] != number(length):
+            continue
+        # Compare nets without case, as SPICE does: Magic writes some in lower case
+        ours = [net.lower() for net in nets]
+        theirs = [net.lower() for net in device["nets"]]
+        if model == CAPACITOR:
+            same = theirs == ours
+        else:
+            drain, gate, source, body = theirs
+            same = (gate, body) == (ours[1], ours[3]) and {drain, source} == {ours[0], ours[2]}
+        if same and device["m"] == count:
+            found.append(device)
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} schematic devices match {model} on {' '.join(nets)} with m={count}")
+    return found[0]
+
+
+def merge(lines, schematic=None):
     """The merged netlist's lines, and how many instances went in and came out."""
     header, groups, others, footer = [], OrderedDict(), [], []
     inside = False
@@ -103,11 +142,23 @@ def merge(lines):
         raise NetlistError("the subcircuit is not closed")
 
     body = []
+    devices = schematic_devices(schematic) if schematic is not None else None
     for index, ((model, nets, width, length), fingers) in enumerate(groups.items()):
         count = len(fingers)
-        text = f"X{index} {' '.join(nets)} {model} w={width} l={length}"
+        name = f"X{index}"
         if model != CAPACITOR:
-            text += "".join(f" {name}={sum(f[name] for f in fingers) / count:.6g}" for name in JUNCTIONS)
+            junction = {key: sum(f[key] for f in fingers) / count for key in JUNCTIONS}
+        if devices is not None:
+            device = schematic_match(devices, model, nets, width, length, count)
+            name = device["name"]
+
+            # Turn the device to the schematic's drain, with its junctions
+            if model != CAPACITOR and device["nets"][0].lower() != nets[0].lower():
+                nets = (nets[2], nets[1], nets[0], nets[3])
+                junction = {"ad": junction["as"], "as": junction["ad"], "pd": junction["ps"], "ps": junction["pd"]}
+        text = f"{name} {' '.join(nets)} {model} w={width} l={length}"
+        if model != CAPACITOR:
+            text += "".join(f" {key}={junction[key]:.6g}" for key in JUNCTIONS)
         body.append(f"{text} m={count} mult={count}\n")
     kept = sum(1 for line in others if line.split()[0].lower().startswith("x"))
     return header + body + others + footer, read, len(groups) + kept
@@ -117,11 +168,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("source", help="netlist written by signoff extract")
     parser.add_argument("target", help="merged netlist to write")
+    parser.add_argument("--schematic", help="hand-written netlist whose device names the merged instances take")
     args = parser.parse_args()
     print(f"merging the fingers of {args.source}")
     try:
+        schematic = None
+        if args.schematic:
+            with open(args.schematic) as handle:
+                schematic = handle.readlines()
         with open(args.source) as handle:
-            lines, read, written = merge(handle.readlines())
+            lines, read, written = merge(handle.readlines(), schematic)
     except (OSError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -53,3 +53,29 @@ def test_unclosed_subcircuit_fails():
     lines = CASE.read_text().splitlines(keepends=True)[:-1]
     with pytest.raises(NetlistError):
         merge(lines)
+
+
+SCHEMATIC = pathlib.Path(__file__).parent / "cases" / "fingers_schematic.spice"
+
+
+def test_names_and_drains_follow_the_schematic():
+    print("merged instances named after the schematic, the lone finger turned to its drain")
+    lines, _, _ = merge(CASE.read_text().splitlines(keepends=True), SCHEMATIC.read_text().splitlines(keepends=True))
+    rows = {row[0]: row for row in instances(lines)}
+    assert set(rows) >= {"XMAIN", "XLONE", "XCAP"}
+    assert rows["XMAIN"][1:5] == ["A", "G", "S", "S"] and "m=3" in rows["XMAIN"]
+    assert rows["XLONE"][1:5] == ["S", "G", "A", "S"]
+    assert "ad=2" in rows["XLONE"] and "as=1" in rows["XLONE"] and "pd=6" in rows["XLONE"]
+    assert rows["XCAP"][1:3] == ["A", "B"]
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("XLONE S G A S", "XLONE S G A A"),
+    lambda text: text.replace("m=3 mult=3", "m=2 mult=2"),
+    lambda text: text.replace("XCAP A B", "XCAP A B sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 mult=2\nXCAP2 A B"),
+])
+def test_unmatched_or_doubled_device_fails(edit):
+    print("a group that no schematic device, or two, stand for")
+    schematic = edit(SCHEMATIC.read_text()).splitlines(keepends=True)
+    with pytest.raises(NetlistError):
+        merge(CASE.read_text().splitlines(keepends=True), schematic)
