@@ -118,7 +118,7 @@ ss_cold, which is printed as a stretch figure and gates nothing.
 Using the driver
 ----------------
 
-The figures in this section come from the CI run of commit bdb008d, whose every
+The figures in this section come from the CI run of commit 0914396, whose every
 row is in the table under Characteristics, unless another run is named.
 
 Hold RST_N low while the supplies come up. With VDDL or the clock absent the
@@ -174,7 +174,7 @@ Main curves
 -----------
 
 The plots are drawn by ``analysis/figures.py`` from the CI run of commit
-bdb008d. The full-scale biphasic pulse at tt, 10 us of each phase as the transistor
+0914396. The full-scale biphasic pulse at tt, 10 us of each phase as the transistor
 benches run it, with the load current on top and both blocking capacitors'
 voltages below. Each capacitor ramps for one half-period and is shorted for the
 next.

@@ -238,7 +238,8 @@ Pulse bench run time
       saved 42% but moved the overhead by 2.5 uA, so 3e-3 stays.
 
    One pulse run stays over the 6 minutes of the plan (468 to 499 s in the CI
-   run of bdb008d, 622 to 667 s in that of 126bfb3), and it
+   run of bdb008d, 504 to 595 s in that of 0914396 and 622 to 667 s in that
+   of 126bfb3), and it
    is listed as open. The whole CI stays within its 120 CPU-minutes (README).
 
 Flatness windows of the pulse script

@@ -210,9 +210,11 @@ the README names. The others come from the review runs in ``doc/review_runs.rst`
        ss_cold was 1.2 to 1.4 ns and N fell to 0.50 V in it.
      - minor
      - The gap and the lowest N are measured with the bridge as the load.
-     - row conduction_gap_n (lowest N, extracted bridge, every corner);
-       ``make review-gap``, the gap from the switches' channel currents on the
-       schematic bridge. Met: the lowest N is 0.99 V at ss_cold; on the schematic the gap is 0.44 to 0.70 ns and N stays at 0.896 V or more.
+     - rows conduction_gap (the gap from the switches' channel currents) and
+       conduction_gap_n (lowest N), both on the extracted bridge at every
+       corner; ``make review-gap``, the same gap on the schematic bridge. Met:
+       the gap is 0.557 to 0.738 ns and the lowest N 0.99 V at ss_cold; on the
+       schematic the gap is 0.44 to 0.70 ns and N stays at 0.896 V or more.
    * - R20
      - CI took 176 CPU-minutes, over the 120 that a 2-core machine allows.
      - serious
@@ -220,10 +222,10 @@ the README names. The others come from the review runs in ``doc/review_runs.rst`
        the overhead at code 1 and the loss rows, KLU and 4 ns steps, and the
        extracted bridge's fingers merged.
      - the CPU time of every sign-off run, printed by ``.ci/run`` and recorded in
-       the README. Met: 81 CPU-minutes in the CI run that the README names,
+       the README. Met: 93 CPU-minutes in the CI run that the README names,
        with the model, the controller's bench and flow and four planted faults.
-       One pulse run stays at 8 minutes against the 6 of the plan, which is
-       listed as open.
+       One pulse run stays at 8 to 10 minutes against the 6 of the plan, which
+       is listed as open.
    * - R21
      - After each edge N rose 0.34 to 0.47 V above the waiting P1 or P2,
        forward-biasing junctions of S1 and S2.

@@ -25,7 +25,7 @@ The bridge is drawn (`layout/hfcs_bridge.py`) and signed off extracted. Its pict
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit bdb008d with an empty HOME, which ended with `SIGNOFF PASS` for both the bridge and the driver. The driver's benches simulate every analog block as transistors from its schematic, except the bridge, which is its extracted layout (Magic, capacitance only, parallel fingers merged). The controller runs as RTL in Icarus inside ngspice. The drift rows come from the real-number model, whose parameters the model bench measures on the blocks at the same corner. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). The datasheet (`doc/datasheet.rst`) has every row at every corner from the same run.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 0914396 with an empty HOME, which ended with `SIGNOFF PASS` for both the bridge and the driver. The driver's benches simulate every analog block as transistors from its schematic, except the bridge, which is its extracted layout (Magic, capacitance only, parallel fingers merged). The controller runs as RTL in Icarus inside ngspice. The drift rows come from the real-number model, whose parameters the model bench measures on the blocks at the same corner. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). The datasheet (`doc/datasheet.rst`) has every row at every corner from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Level |
 |---|---|---|---|---|---|
@@ -45,7 +45,7 @@ Every figure below comes from the sign-off run of `.ci/run` on a clean clone of 
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | | | RTL in Icarus |
 | flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0 violations, 0.301 ns slow, 0.191 ns fast | | | routed controller |
 
-Every row is met, and every own row of the design too. The drift is nil to the model's precision, because the passive discharge through the electrode short (270 to 347 Ohm) and the 1 kOhm load empties the 1 uF electrode with a time constant of about 1.3 ms against the 50 ms between pulses. The model's own figures over the 150 us pulses are 1.0024 to 1.0096 mA of mean cathodic current, 0.44 to 0.56 V of capacitor swing and N no lower than 1.27 V (ss_cold), with no compliance flag. The routed controller draws 18.65 uA at 10 MHz at the typical corner with its inputs held, as in steady chopping, which the goals add to the transistor overhead: 189.4 uA at full scale and 197.9 uA at code 1 (overhead_low_code, 179.3 uA on transistors).
+Every row is met, and every own row of the design too. The conduction gap, read from the channel currents of S1 and S2 on the extracted bridge, is 0.557 to 0.738 ns (row conduction_gap), and N stays at 0.99 V or more around the edges (row conduction_gap_n). The drift is nil to the model's precision, because the passive discharge through the electrode short (270 to 347 Ohm) and the 1 kOhm load empties the 1 uF electrode with a time constant of about 1.3 ms against the 50 ms between pulses. The model's own figures over the 150 us pulses are 1.0024 to 1.0096 mA of mean cathodic current, 0.44 to 0.56 V of capacitor swing and N no lower than 1.27 V (ss_cold), with no compliance flag. The routed controller draws 18.65 uA at 10 MHz at the typical corner with its inputs held, as in steady chopping, which the goals add to the transistor overhead: 189.4 uA at full scale and 197.9 uA at code 1 (overhead_low_code, 179.3 uA on transistors).
 
 Four planted faults are caught in the same run: bit 7 given 127 units (`tests/faults/msb_short_unit.patch`) fails dnl_carry, the electrode short SL drawn with its widths and lengths exchanged (`tests/faults/short_switch_swapped.patch`, schematic and layout alike) fails drift_cathodic with 62.8 mV at ff_hot, both pre-sets encoded as chopping (`tests/faults/preset_closes_low_side.patch`) fails logic_bench with 140 failed checks, and the n-well of S3_P tied to P1 in the layout script (`tests/faults/bridge_well_tie.patch`) fails LVS. The review runs, the crossings of the ranges among them, are in `doc/review_runs.rst`.
 
@@ -53,11 +53,11 @@ Four planted faults are caught in the same run: bit 7 given 127 units (`tests/fa
 
 The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help` describes it). It judges the benches, the layout, the model and the logic against the specification's rows in `signoff/driver.limits.toml` and `signoff/bridge.limits.toml`, copies of the locked limits. `signoff/driver.toml` holds the driver's benches, own rows, goals and planted faults, and `signoff/bridge.toml` the drawn bridge, with its DRC, LVS and its row on the extracted bridge alone. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
 
-`signoff run --release` on each configuration, on the same clean clone of commit bdb008d after its CI run, ended with `SIGNOFF PASS` for the bridge and for the driver, with the same figures. What still stands is the project's own list in `signoff/pending`, which the release bars do not judge: VTH leaves its 0.80 to 1.00 V window at the crossings of passives against transistors, although the comparator still trips at least 0.31 V above the sink's knee there (review runs); the conduction gap itself is measured on the schematic bridge only, because the extracted bridge's devices carry no names; and one pulse run takes about 8 minutes against the 6 of the plan after three recorded attempts (design notes).
+`signoff run --release` on each configuration, on the same clean clone of commit 0914396 after its CI run, ended with `SIGNOFF PASS` for the bridge and for the driver, with the same figures. What still stands is the project's own list in `signoff/pending`, which the release bars do not judge: VTH leaves its 0.80 to 1.00 V window at the crossings of passives against transistors, although the comparator still trips at least 0.31 V above the sink's knee there and the model raises no flag on the nominal load (review runs), and one pulse run takes 8 to 10 minutes against the 6 of the plan after three recorded attempts (design notes).
 
 ## Quick start
 
-On a fresh machine of the project's kind, these two commands do all the set-up (system packages, the controller build for the simulator, the bridge layout and its extraction, a Python environment with numpy, pytest and matplotlib). The first runs one full-scale pulse of the whole driver at the typical corner, says what it is running, and prints the pulse's figures and rows when the run ends (about 8 minutes on one core). The second runs the tests.
+On a fresh machine of the project's kind, these two commands do all the set-up (system packages, the controller build for the simulator, the bridge layout and its extraction, a Python environment with numpy, pytest and matplotlib). The first runs one full-scale pulse of the whole driver at the typical corner, says what it is running, and prints the pulse's figures and rows when the run ends (8 to 10 minutes on one core). The second runs the tests.
 
 ```
 make pulse
@@ -93,26 +93,26 @@ The design review's runs are make targets (`review-first-edge`, `review-loads`, 
 
 ## CI time
 
-CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI is held to 120 CPU-minutes. In the CI run of commit bdb008d on 8 cores, the bridge's sign-off took 40 CPU-seconds and the driver's 4844, 81 CPU-minutes together, and the whole run took 888 s of wall time, of which the build and the tests took about 20 s. The runs of that sign-off, each a single ngspice, Icarus or OpenROAD run on one thread, took these wall times with the other runs sharing the 8 cores:
+CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI is held to 120 CPU-minutes. In the CI run of commit 0914396 on 8 cores, the bridge's sign-off took 39 CPU-seconds and the driver's 5568, 93 CPU-minutes together, and the whole run took 1078 s of wall time, of which the build and the tests took about 20 s. The runs of that sign-off, each a single ngspice, Icarus or OpenROAD run on one thread, took these wall times with the other runs sharing the 8 cores:
 
 | Bench | Runs | Time of one run | Sum |
 |---|---|---|---|
-| pulse | 4 (three corners and the 2.7 V row) | 468 s at tt, 499 s at most | 32.4 min |
-| nonoverlap_mismatch | 60 samples | 9 s at most | 8.6 min |
-| test_open, test_nominal | 3 each | 86 s, 81 s at tt | 8.0 min |
-| planted fault short_switch_swapped (the model bench again) | 3 | 108 s at tt, 137 s at most | 5.8 min |
-| model | 3 | 104 s at tt, 129 s at most | 5.6 min |
-| clock_loss, vddl_loss | 3 each | 45 s, 53 s at tt | 4.9 min |
-| comply_comp | 3 and 30 samples | 7 s | 3.8 min |
-| phase_gen | 3 | 61 s | 3.0 min |
-| preset_abort | 3 | 47 s at tt | 2.3 min |
-| dnl, and the planted fault msb_short_unit | 93 and 90 | 1 s | 2.0 min |
-| flow | 1 | 106 s | 1.8 min |
-| powerup | 3 | 24 s | 1.2 min |
-| overhead | 1 | 59 s | 1.0 min |
+| pulse | 4 (three corners and the 2.7 V row) | 504 s at tt, 595 s at most | 35.7 min |
+| clock_loss, vddl_loss | 3 each | 86 s, 81 s at tt | 9.4 min |
+| nonoverlap_mismatch | 60 samples | 10 s at most | 8.8 min |
+| test_open, test_nominal | 3 each | 85 s, 84 s at tt | 8.0 min |
+| planted fault short_switch_swapped (the model bench again) | 3 | 157 s at tt, 179 s at most | 7.9 min |
+| model | 3 | 108 s at tt, 128 s at most | 5.7 min |
+| comply_comp | 3 and 30 samples | 7 s, 10 s at most | 4.4 min |
+| phase_gen | 3 | 57 s | 2.8 min |
+| dnl, and the planted fault msb_short_unit | 93 and 90 | 1 s | 2.4 min |
+| preset_abort | 3 | 43 s at tt | 2.3 min |
+| flow | 1 | 110 s | 1.8 min |
+| overhead | 1 | 106 s | 1.8 min |
+| powerup | 3 | 25 s | 1.3 min |
 | hfcs_bridge (bridge configuration), bridge_switches, level_shift, logic, the logic fault | 3, 3, 4, 1, 1 | 7 s at most | 0.6 min |
 
-The planted layout fault fails LVS and runs no bench. One pulse run takes about 8 minutes, over the 6 minutes of the plan, which stays listed in `signoff/pending`.
+The same sign-off on commit bdb008d, a row fewer, took 81 CPU-minutes, so the sum moves by about 15% with how the runs happen to share the cores. The planted layout fault fails LVS and runs no bench. One pulse run takes 8 to 10 minutes, over the 6 minutes of the plan, which stays listed in `signoff/pending`.
 
 ## Layout of the repository
 
