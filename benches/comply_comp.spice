@@ -1,5 +1,6 @@
 * Compliance comparator bench
 .include circuits/ref_mirror.spice
+.include circuits/dac_sink.spice
 .include circuits/comply_comp.spice
 
 .param vdd=3.6 vddl=1.8
@@ -15,6 +16,8 @@ Rreference vdd iref 100meg
 
 * Threshold from the reference mirror, as in the driver
 Xreference vdd 0 iref vb vcas threshold ref_mirror
+* The reference diode sits in the sink, here idle with every bit off
+Xsink vdd 0 vdd vb vcas 0 0 0 0 0 0 0 0 0 0 dac_sink
 Cwire_threshold threshold 0 0.05p
 
 * Strobe, 3 ns pulses at 20 MHz as at both clock edges

@@ -11,6 +11,8 @@ Rreference vdd iref 100meg
 
 * Threshold from the reference mirror, as in the driver
 Xreference vdd 0 iref vb vcas vth ref_mirror
+* The reference diode sits in the sink, here idle with every bit off
+Xsink vdd 0 vdd vb vcas 0 0 0 0 0 0 0 0 0 0 dac_sink
 Cwire_threshold vth 0 0.05p
 
 * Strobe, 3 ns pulses at 20 MHz as at both clock edges

@@ -2,11 +2,10 @@
 
 .subckt ref_mirror VDD VSS IREF VB VCAS VTH
 
-* Cascoded two-unit diode
+* Reference input
+* The cascoded two-unit diode sits in dac_sink, inside the units' array, since full scale is set by it against them.
 * A short poly link joins IREF to VB, because the two ports are one net and a subcircuit needs an element between them.
 XLINK IREF VB sky130_fd_pr__res_generic_po w=1 l=2
-XREFCAS VB VCAS REFTAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
-XREFDIODE REFTAIL VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=7.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=2 mult=2
 
 * PMOS mirror fed by one unit
 XFEED PGATE VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=7.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
