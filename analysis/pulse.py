@@ -9,7 +9,7 @@ from analysis.waveform import (MeasurementError, crossings, high_windows, main_g
                                spice_number)
 
 COLUMNS = ["v(e_stim)", "v(e_ret)", "v(load_mid)", "v(xdut.x)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.n)",
-           "v(xdut.steer)", "v(xdut.s1)", "v(xdut.lss)", "v(xdut.lsr)", "v(xdut.vb)", "v(xdut.vcas)",
+           "v(xdut.steer)", "v(xdut.s1)", "v(xdut.s2)", "v(xdut.lss)", "v(xdut.lsr)", "v(xdut.vb)", "v(xdut.vcas)",
            "i(vsupply)", "i(vlogic)"]
 EDGE_GUARD = 10e-9
 CLOCK_PERIOD = 100e-9
@@ -18,6 +18,61 @@ SHORTEST_PHASE = 1e-6
 LSB_MA = 3.922e-3
 # The decks let the step grow to 4 ns, so the 30 ns between a phase's first two edges holds about 7 points.
 MIN_SAMPLES = 5
+# S1 opens 1 to 2 ns before the low side closes at a phase's first edge.
+FIRST_EDGE_LEAD = 5e-9
+
+
+def junctions(table, vdd):
+    """Forward bias against time of every junction on a bridge node, by name.
+
+    The PMOS of S1 to S4 have their n-wells on X, the low sides' PMOS their p+ on X in n-wells on the pins,
+    the high sides and RP their p+ in n-wells on VDD, S3 and S4 their p-wells on P1 and P2 over a deep n-well
+    on VDD, and every NMOS its n+ in the substrate or in those p-wells.
+    """
+    x, n, p1, p2 = (table[f"v(xdut.{name})"] for name in ("x", "n", "p1", "p2"))
+    stim, ret = table["v(e_stim)"], table["v(e_ret)"]
+    return {
+        "N over X": n - x, "P1 over X": p1 - x, "P2 over X": p2 - x,
+        "X over E_STIM": x - stim, "X over E_RET": x - ret,
+        "X over VDD": x - vdd, "E_STIM over VDD": stim - vdd, "E_RET over VDD": ret - vdd,
+        "P1 over VDD": p1 - vdd, "P2 over VDD": p2 - vdd,
+        "VSS over N": -n, "VSS over X": -x, "VSS over E_STIM": -stim, "VSS over E_RET": -ret,
+    }
+
+
+def chopping_mask(table, vdd):
+    """True while the bridge chops: from a phase's first edge to EDGE_GUARD after the last edge of S1 or S2
+    before its low side opens."""
+    time = table["time"]
+    mask = np.zeros(len(time), dtype=bool)
+    edges = np.sort(np.concatenate([crossings(time, table[gate], vdd / 2, direction)
+                                    for gate in ("v(xdut.s1)", "v(xdut.s2)") for direction in (+1, -1)]))
+    for gate in ("v(xdut.lss)", "v(xdut.lsr)"):
+        for start, end in high_windows(time, table[gate], vdd / 2):
+            inside = edges[(edges > start) & (edges < end)]
+            if len(inside):
+                mask |= (time >= start - FIRST_EDGE_LEAD) & (time <= inside[-1] + EDGE_GUARD)
+    return mask
+
+
+def junction_figures(table, vdd):
+    """Largest forward bias while chopping and everywhere else, 0 where every junction is reversed, with where
+    and when each was found."""
+    time = table["time"]
+    biases = junctions(table, vdd)
+    chopping = chopping_mask(table, vdd)
+    result, where = {}, {}
+    for figure, keep in (("junction_chopping_v", chopping), ("junction_forward_v", ~chopping)):
+        if not np.any(keep):
+            raise MeasurementError(f"no samples left for {figure}")
+        worst, found = 0.0, "every junction reversed"
+        for name, bias in biases.items():
+            index = int(np.argmax(np.where(keep, bias, -np.inf)))
+            if bias[index] > worst:
+                worst, found = float(bias[index]), f"{name} at {time[index] * 1e6:.4f} us"
+        result[figure] = worst
+        where[figure] = found
+    return result, where
 
 
 def phase_windows(table, vdd):
@@ -67,7 +122,6 @@ def figures(table, vdd, load_ohm, setting_ma):
 
     # flatness outside every switching edge, after the first edge and in steady chopping apart
     first = chop = 0.0
-    junction = -np.inf
     for kind, sign in (("cathodic", 1), ("anodic", -1)):
         start, end = windows[kind]
         edges = np.concatenate([crossings(time, table["v(xdut.s1)"], vdd / 2, direction) for direction in (+1, -1)])
@@ -78,17 +132,15 @@ def figures(table, vdd, load_ohm, setting_ma):
         setting = setting_ma * 1e-3
         first = max(first, flatness(time, current, start, edges[0], [], setting))
         chop = max(chop, flatness(time, current, edges[0] - EDGE_GUARD, end, edges, setting))
-
-        # largest forward bias of a capacitor-switch junction: the n-wells sit on X and S1, S2 on the substrate
-        inside = (time > start) & (time < end)
-        x = table["v(xdut.x)"][inside]
-        for node in ("v(xdut.n)", "v(xdut.p1)", "v(xdut.p2)"):
-            junction = max(junction, float(np.max(table[node][inside] - x)))
-        junction = max(junction, float(np.max(-table["v(xdut.n)"][inside])))
     result["flatness_first_pct"] = first
     result["flatness_chop_pct"] = chop
     result["flatness_pct"] = max(first, chop)
-    result["junction_forward_v"] = junction
+
+    # largest forward bias of a bridge junction over the whole run
+    bias, where = junction_figures(table, vdd)
+    result.update(bias)
+    for figure, found in where.items():
+        print(f"{figure}: {found}")
 
     # blocking capacitor swing
     swing_1 = np.abs(table["v(xdut.x)"] - table["v(xdut.p1)"])

@@ -4,7 +4,7 @@
 .options reltol=3e-3 klu
 
 * supplies
-.param vdd=3.6 vddl=1.8 rload=1k duty=0.5 clock_stop=1 vddl_off=1
+.param vdd=3.6 vddl=1.8 rload=1k duty=0.5 clock_stop=1 clock_hold=0 vddl_off=1
 vsupply vdd 0 {vdd}
 vlogic vddl 0 pwl(0 {vddl} {vddl_off} {vddl} {vddl_off + 10n} 0)
 
@@ -13,9 +13,9 @@ ireference vdd iref 7.843u
 rreference vdd iref 100meg
 
 * bench clock, exactly 50% at the 50% level unless duty is set
-* The clock can be stopped low at clock_stop for the watchdog runs.
+* The clock can be stopped at clock_stop for the watchdog runs, low or, with clock_hold=1, high.
 vclock clock_free 0 pulse(0 {vddl} 50n 0.3n 0.3n {duty * 100n - 0.3n} 100n)
-bclock clock_source 0 v = v(clock_free) * (time < clock_stop ? 1 : 0)
+bclock clock_source 0 v = time < clock_stop ? v(clock_free) : {clock_hold * vddl}
 rclock clock_source clk 100
 
 * reset released after 200 ns

@@ -205,3 +205,34 @@ ac lin 1 10meg 10meg
 let c_pin = imag(1 / v(e_stim)) * 1e12 / (2 * pi * 10meg)
 echo "pin_cap_pf = $&c_pin"
 .endc
+
+* Estimated bridge junctions and plates
+* The first-edge deck runs on the schematic bridge, which has no wells or plates of its own.
+* Wells are sized for a row of 10 um fingers at a 1.2 um pitch, with 1.5 um of tap and margin on each side.
+.subckt bridge_estimates VSS X P1 P2 E_STIM E_RET
+
+* wires inside the bridge
+cwire_x X VSS 0.15p
+cwire_p1 P1 VSS 0.05p
+cwire_p2 P2 VSS 0.05p
+
+* MIM bottom plates
+* Each met3 plate spans 49,500 um2 at 12.4 aF/um2.
+cplate_c1 X VSS 0.62p
+cplate_c2 X VSS 0.62p
+
+* PMOS n-wells of S1 to S4 on X
+xwell_s1 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=600 perim=118
+xwell_s2 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=600 perim=118
+xwell_s3 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=290 perim=70
+xwell_s4 VSS X sky130_fd_pr__model__parasitic__diode_pd2nw area=290 perim=70
+
+* isolated p-wells of S3 and S4 over their deep n-well on VDD
+* Each junction is written as its capacitance to VSS, the other fixed rail, at 1.5 V reverse (195 um2, 56 um).
+cpwell_s3 P1 VSS 0.065p
+cpwell_s4 P2 VSS 0.065p
+
+* low-side PMOS n-wells on the pins
+xwell_ls_stim VSS E_STIM sky130_fd_pr__model__parasitic__diode_pd2nw area=445 perim=94
+xwell_ls_ret VSS E_RET sky130_fd_pr__model__parasitic__diode_pd2nw area=445 perim=94
+.ends bridge_estimates

@@ -34,14 +34,14 @@ let rp_b = v(rp_b) / v(rail)
 let dog = v(xphase.dog) / v(rail)
 let sink_ma = i(vsink_meter) * 1e3
 
-* check the discharge state at power-up with VDDL absent
+* check the discharge state at power-up with VDDL absent, the bridge held through RP, S2, S3 and S4
 echo "checking the power-up state"
 let up = 0
-foreach gate den s1 s2 steer hsr_b lss lsr
+foreach gate den s1 steer hsr_b lss lsr rp_b
   meas tran level find $gate at=240n
   let up = up + (level gt 0.1)
 end
-foreach gate s3 s4 hss_b slg rp_b
+foreach gate s2 s3 s4 hss_b slg
   meas tran level find $gate at=240n
   let up = up + (level lt 0.9)
 end
@@ -119,33 +119,36 @@ while index < 8
   let index = index + 1
 end
 
-* first edge of the phase: S1 opens, then RP opens and the low side closes
+* first edge of the phase: S4 opens, then RP opens and the low side closes, while S2 stays closed
 echo "measuring the first edge"
-meas tran first_s1_off when s1=0.5 fall=1 td=1545n
+meas tran first_s4_off when s4=0.5 fall=1 td=1545n
 meas tran first_rp_off when rp_b=0.5 rise=1 td=1545n
 meas tran first_ls_on when lss=0.5 rise=1 td=1545n
-meas tran first_s2_on when s2=0.5 rise=1 td=1545n
-let ls_after_s1_ns = (first_ls_on - first_s1_off) * 1e9
+meas tran first_s2_low min s2 from=1400n to=1600n
+let ls_after_s4_ns = (first_ls_on - first_s4_off) * 1e9
 let rp_lead_ns = (first_ls_on - first_rp_off) * 1e9
-let s2_after_s1_ns = (first_s2_on - first_s1_off) * 1e9
+if first_s2_low lt 0.9
+  let ls_after_s4_ns = -1
+end
 
-* end of the phase: sink away from N, then S1 and S2 open, then the low side, then S3 and S4 close
-* S1 is the one closed when the hold starts, so S2 must stay open.
+* end of the phase: at the last chopping edge the sink leaves N, S1 opens and S2 closes for good, then
+* the low side opens, then S3 and S4 close into the hold
 echo "measuring the end of the phase"
 meas tran steer_fall when steer=0.5 fall=1 td=2040n
 meas tran sink_gone when sink_ma=$&threshold fall=1 td=$&steer_fall
-meas tran end_s1_off when s1=0.5 fall=1 td=2140n
-meas tran end_s2_level max s2 from=2140n to=2250n
-meas tran end_ls_off when lss=0.5 fall=1 td=2140n
-meas tran end_s3_on when s3=0.5 rise=1 td=2140n
-meas tran end_s4_on when s4=0.5 rise=1 td=2140n
-let steer_lead_ns = (end_s1_off - steer_fall) * 1e9
-let sink_clear_ns = (end_s1_off - sink_gone) * 1e9
-if end_s2_level gt 0.1
-  let sink_clear_ns = -1
-end
+meas tran end_s1_off when s1=0.5 fall=1 td=2040n
+meas tran end_s1_level max s1 from=2060n to=2500n
+meas tran end_s2_level min s2 from=2060n to=2500n
+meas tran end_ls_off when lss=0.5 fall=1 td=2040n
+meas tran end_s3_on when s3=0.5 rise=1 td=2040n
+meas tran end_s4_on when s4=0.5 rise=1 td=2040n
+let steer_lead_ns = (end_ls_off - steer_fall) * 1e9
+let sink_clear_ns = (end_ls_off - sink_gone) * 1e9
+let end_n_held = (end_s2_level gt 0.9) * (end_s1_level lt 0.1)
 let end_ls_after_ns = (end_ls_off - end_s1_off) * 1e9
 let end_short_after_ns = (min(end_s3_on, end_s4_on) - end_ls_off) * 1e9
+meas tran hold_rp_on when rp_b=0.5 fall=1 td=2250n
+let hold_rp_after_ns = (hold_rp_on - end_ls_off) * 1e9
 
 * strobe against the first capacitor-switch gate to move at each edge
 echo "measuring the strobe"
@@ -182,29 +185,40 @@ let watchdog_false = dog_running gt 0.5
 meas tran dog_fall when den=0.5 fall=1 td=2870n
 let watchdog_ns = (dog_fall - 2850.15n) * 1e9
 
-* forced discharge: S2 and LS_RET open before S4 closes
-meas tran dog_s2_off when s2=0.5 fall=1 td=2870n
+* forced discharge: LS_RET opens before S4 closes beside the closed S2
 meas tran dog_lsr_off when lsr=0.5 fall=1 td=2870n
 meas tran dog_lsr_b_off when lsr_b=0.5 rise=1 td=2870n
 meas tran dog_s4_on when s4=0.5 rise=1 td=2870n
 meas tran dog_s4_b_on when s4_b=0.5 fall=1 td=2870n
-let dog_order_ns = (min(dog_s4_on, dog_s4_b_on) - max(dog_s2_off, max(dog_lsr_off, dog_lsr_b_off))) * 1e9
-let dog_steer_lead_ns = (min(dog_s2_off, dog_lsr_off) - dog_fall) * 1e9
+let dog_order_ns = (min(dog_s4_on, dog_s4_b_on) - max(dog_lsr_off, dog_lsr_b_off)) * 1e9
+let dog_steer_lead_ns = (dog_lsr_off - dog_fall) * 1e9
 
-* sink current left on N just before the forced discharge opens S2
-* It is read 2 ns ahead of S2's gate crossing, because the gate's own feedthrough reaches the meter during the edge.
-let dog_sink_time = dog_s2_off - 2n
+* sink current left on N just before the forced discharge opens LS_RET
+* It is read 2 ns ahead of the gate crossing, because the gate's own feedthrough reaches the meter during the edge.
+let dog_sink_time = dog_lsr_off - 2n
 meas tran dog_sink_ma find sink_ma at=$&dog_sink_time
 let dog_sink_pct = 100 * abs(dog_sink_ma) / sink_full
+
+* forced discharge into the hold: S2, S3, S4 and RP closed, S1 open
+let dog_held = 0
+foreach gate s2 s3 s4
+  meas tran level find $gate at=4.5u
+  let dog_held = dog_held + (level gt 0.9)
+end
+foreach gate s1 rp_b
+  meas tran level find $gate at=4.5u
+  let dog_held = dog_held + (level lt 0.1)
+end
+let forced_hold = dog_held eq 5
 
 echo "results"
 print powerup_discharge
 print nonoverlap_min_ns nonoverlap_max_ns
 print phase1_ns phase2_ns phase_mismatch_ns
 print sink_full gap_n_min_v conduction_gap_ns
-print ls_after_s1_ns rp_lead_ns s2_after_s1_ns
-print steer_lead_ns sink_clear_ns end_ls_after_ns end_short_after_ns
+print ls_after_s4_ns rp_lead_ns
+print steer_lead_ns sink_clear_ns end_n_held end_ls_after_ns end_short_after_ns hold_rp_after_ns
 print strobe_lead_ns strobe_width_ns
-print watchdog_ns watchdog_false dog_order_ns dog_steer_lead_ns dog_sink_pct
+print watchdog_ns watchdog_false dog_order_ns dog_steer_lead_ns dog_sink_pct forced_hold
 .endc
 .end

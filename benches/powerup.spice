@@ -48,14 +48,14 @@ cpin_ret e_ret 0 1p
 set num_threads=1
 run
 
-* Check the discharge state 2 us after the ramp
+* Check the discharge state 2 us after the ramp, the bridge held through RP, S2, S3 and S4
 meas tran top find v(vdd) at=3.9u
 let wrong = 0
-foreach gate s1 s2 lss lsr hsr_b steer den
+foreach gate s1 lss lsr hsr_b steer den rp_b
   meas tran level find v(xdut.$gate) at=3.9u
   let wrong = wrong + (level / top gt 0.1)
 end
-foreach gate s3 s4 slg hss_b rp_b
+foreach gate s2 s3 s4 slg hss_b
   meas tran level find v(xdut.$gate) at=3.9u
   let wrong = wrong + (level / top lt 0.9)
 end

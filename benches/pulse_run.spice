@@ -7,7 +7,7 @@ vphase0 phase0_source 0 pwl(0 0 0.52u 0 0.5203u {vddl} 14.02u {vddl} 14.0203u 0)
 rphase1 phase1_source phase1 1k
 rphase0 phase0_source phase0 1k
 
-.save v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.lss) v(xdut.lsr)
+.save v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.s2) v(xdut.lss) v(xdut.lsr)
 + v(xdut.vb) v(xdut.vcas) i(vsupply) i(vlogic) v(comply_err)
 * let the step grow to 4 ns between chopping edges
 .tran 1n 24.8u 0 4n
@@ -16,6 +16,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata pulse.txt v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.lss) v(xdut.lsr) v(xdut.vb) v(xdut.vcas) i(vsupply) i(vlogic) v(comply_err)
+wrdata pulse.txt v(e_stim) v(e_ret) v(load_mid) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.n) v(xdut.steer) v(xdut.s1) v(xdut.s2) v(xdut.lss) v(xdut.lsr) v(xdut.vb) v(xdut.vcas) i(vsupply) i(vlogic) v(comply_err)
 .endc
 .end

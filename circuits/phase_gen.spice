@@ -6,6 +6,12 @@ XN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l={l} ad={wn*0.29} as={wn*
 XP OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={l} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends phase_inv
 
+* Inverter with a slow rise, for gates that must open softly
+.subckt phase_inv_soft IN OUT VDD VSS wn=1 wp=1 lp=2
+XN OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XP OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l={lp} ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends phase_inv_soft
+
 * Two-input NAND
 .subckt phase_nand2 A B OUT VDD VSS wn=1 wp=1
 XNA OUT A MID VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -77,6 +83,20 @@ XPB BYPASS B UP VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={w
 XPC OUT C BYPASS VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends phase_interlock_bypass
 
+* Interlock with an override, guards A and B both, or C alone
+.subckt phase_interlock_override REQ A B C HOLD OUT VDD VSS wn=2 wp=2
+XNH OUT HOLD MID VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XNA OUT A GUARD VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB GUARD B MID VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XNC OUT C MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNR MID REQ VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+XPR OUT REQ VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPH UP HOLD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPC GUARDED C UP VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPA OUT A GUARDED VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB OUT B GUARDED VDD sky130_fd_pr__pfet_g5v0d10v5 w={wp} l=0.5 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends phase_interlock_override
+
 * Clock shifter from VDDL to VDD, each output falls fast on its own CLK edge
 .subckt phase_clock_shift CLK UP_A UP_B VDD VDDL VSS
 XINVN1 CLK_N CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -117,19 +137,25 @@ Xck phi1 ck VDD VSS phase_inv wn=1 wp=2
 Xckb ck ckb VDD VSS phase_inv wn=1 wp=2
 
 * decode the requested mode
-* CHOP PRESET: 00 short, or hold with a low side requested; 01 pre-set, or open without one;
-* 10 chopping; 11 chopping with the sink steered to its dump.
+* CHOP PRESET: 00 hold, or S2 alone with a low side requested; 01 pre-set, or S2 alone without one;
+* 10 chopping; 11 S2 alone with the sink steered to its dump, which ends a phase. The hold closes RP,
+* S2, S3 and S4, so X, P1, P2 and N rest at VDD through the replica between phases, and the pre-set
+* adds the sink on N. Chopping stops as the sink leaves, because every edge with X near VDD would
+* kick X, P1 and P2 about 0.3 V over VDD.
 Xchop_n CHOP chop_n VDD VSS phase_inv
 Xpreset_n PRESET preset_n VDD VSS phase_inv
 Xlow_n LS_STIM LS_RET low_n VDD VSS phase_nor2
 Xpreset_only_n PRESET chop_n preset_only_n VDD VSS phase_nand2
 Xpreset_d preset_only_n low_n preset_d VDD VSS phase_nor2
 Xpreset_dn preset_d preset_dn VDD VSS phase_inv
-Xactive_d chop_n preset_dn active_d VDD VSS phase_nand2
+Xrun_d chop_n PRESET run_d VDD VSS phase_nor2
 Xidle_d CHOP PRESET idle_d VDD VSS phase_nor2
 Xshort_dn idle_d low_n short_dn VDD VSS phase_nand2
 Xshort_d short_dn short_d VDD VSS phase_inv
-Xcap3_dn short_d preset_d cap3_dn VDD VSS phase_nor2
+Xreplica_dn short_d preset_d replica_dn VDD VSS phase_nor2
+Xlow low_n low VDD VSS phase_inv
+Xopen_d CHOP low open_d VDD VSS phase_nor2
+Xrp_dn open_d preset_d rp_dn VDD VSS phase_nor2
 Xsteer_chop CHOP preset_n steer_chop VDD VSS phase_nand2
 Xsteer_d steer_chop preset_dn steer_d VDD VSS phase_nand2
 Xlss_dn LS_STIM preset_only_n lss_dn VDD VSS phase_nand2
@@ -146,11 +172,9 @@ Xmode_reset release2 mode_reset VDD VSS phase_inv wn=1 wp=2
 
 * register the mode at the falling CLK edge
 * Flops that must come out of reset set hold their inverse.
-Xrun_mode CHOP ck ckb mode_reset release2 run VDD VSS phase_flop
-Xpreset_mode preset_d ck ckb mode_reset release2 preset_mode VDD VSS phase_flop
-Xactive_mode active_d ck ckb mode_reset release2 active VDD VSS phase_flop
-Xshort_mode short_dn ck ckb mode_reset release2 short_n VDD VSS phase_flop
-Xcap3_mode cap3_dn ck ckb mode_reset release2 cap3_n VDD VSS phase_flop
+Xrun_mode run_d ck ckb mode_reset release2 run VDD VSS phase_flop
+Xreplica_mode replica_dn ck ckb mode_reset release2 replica_n VDD VSS phase_flop
+Xrp_mode rp_dn ck ckb mode_reset release2 rp_n VDD VSS phase_flop
 Xsteer_mode steer_d ck ckb mode_reset release2 steer_mode VDD VSS phase_flop
 Xlss_mode lss_d ck ckb mode_reset release2 lss_request VDD VSS phase_flop
 Xlsr_mode lsr_d ck ckb mode_reset release2 lsr_request VDD VSS phase_flop
@@ -160,28 +184,26 @@ Xsl_request sl_n sl_request VDD VSS phase_inv
 * request the capacitor switches
 Xrun1_n run phi1 run1_n VDD VSS phase_nand2
 Xrun2_n run phi2 run2_n VDD VSS phase_nand2
-Xactive2_n active phi2 active2_n VDD VSS phase_nand2
-Xpreset_n_q preset_mode preset_mode_n VDD VSS phase_inv
-Xrequest1 run1_n preset_mode_n request1 VDD VSS phase_nand2
 * Sized as the NAND of the other requests, so both phases see the same delay.
-Xrequest2 run2_n request2 VDD VSS phase_inv wn=0.5 wp=1
-Xrequest3 active2_n cap3_n request3 VDD VSS phase_nand2
-Xrequest4 run1_n short_n request4 VDD VSS phase_nand2
+Xrequest1 run1_n request1 VDD VSS phase_inv wn=0.5 wp=1
+* S2 stays closed whenever the bridge is not chopping, so N is never left alone. S1_P opening with N
+* near VDD would kick N about 0.3 V above X. The last edge of a phase is a falling one, where PHI2
+* already holds the request before RUN falls, so S2 closes there as in chopping and never glitches.
+Xrequest2 run2_n run request2 VDD VSS phase_nand2
+Xrequest3 run2_n replica_n request3 VDD VSS phase_nand2
+Xrequest4 run1_n replica_n request4 VDD VSS phase_nand2
 
-* bypasses outside chopping
-* S3 and S4 close together into the short only after S1, S2 and both low sides are open.
-Xlow_on LSS_B LSR_B low_on VDD VSS phase_nand2
-Xpreset_clear preset_mode_n low_on preset_clear VDD VSS phase_nor2
-Xshort3_n S2_B LSS_B LSR_B short3_n VDD VSS phase_nand3
-Xshort3 run short3_n short3 VDD VSS phase_nor2
-Xshort4_n S1_B LSS_B LSR_B short4_n VDD VSS phase_nand3
-Xshort4 run short4_n short4 VDD VSS phase_nor2
+* bypass outside chopping
+* S2, S3 and S4 may join N to X only while both low sides are open, and S4 may then close beside S2.
+* The NAND trips high, because the low sides' PMOS gates rise slowly and must be near VDD first.
+Xlow_on LSS_B LSR_B low_on VDD VSS phase_nand2 wn=0.42 wp=4
+Xidle run low_on idle VDD VSS phase_nor2
 
 * interlock the capacitor switches on the other phase's gates
-Xon1 request1 S2_B S3_B preset_clear S1 on1_n VDD VSS phase_interlock_bypass wn=5 wp=3
-Xon2 request2 S1_B S4_B S2 on2_n VDD VSS phase_interlock wn=5 wp=3
-Xon3 request3 S1_B S4_B short3 S3 on3_n VDD VSS phase_interlock_bypass wn=5 wp=3
-Xon4 request4 S2_B S3_B short4 S4 on4_n VDD VSS phase_interlock_bypass wn=5 wp=3
+Xon1 request1 S2_B S3_B S1 on1_n VDD VSS phase_interlock wn=5 wp=3
+Xon2 request2 S1_B S4_B idle S2 on2_n VDD VSS phase_interlock_bypass wn=5 wp=3
+Xon3 request3 S1_B S4_B idle S3 on3_n VDD VSS phase_interlock_bypass wn=5 wp=3
+Xon4 request4 S2_B S3_B idle S4 on4_n VDD VSS phase_interlock_override wn=5 wp=3
 
 * drive the capacitor switches
 Xs1 on1_n S1 VDD VSS phase_inv wn=9 wp=18
@@ -199,22 +221,26 @@ Xs4_b s4_on S4_B VDD VSS phase_inv wn=11 wp=22
 
 * interlock the low sides
 * A low side closes only while neither capacitor joins N straight to X (S1 with S3, S2 with S4).
-* At a phase's first edge it therefore waits for S1 to open.
+* At a phase's first edge it therefore waits for S4 to open.
 Xdirect24_n S2_B S4_B direct24_n VDD VSS phase_nor2
 Xdirect24 direct24_n no_direct24 VDD VSS phase_inv
 Xonls lss_request no_direct24 S1_B S3_B LSS onls_n VDD VSS phase_interlock_bypass wn=1 wp=1
 Xonlr lsr_request no_direct24 S1_B S3_B LSR onlr_n VDD VSS phase_interlock_bypass wn=1 wp=1
 
 * drive the low sides
+* The PMOS gates rise slowly, so that a switch opened with its nodes near VDD lets its channel charge
+* go back through the channel rather than kick the floating pin or X over VDD.
 Xlss_gate onls_n LSS VDD VSS phase_inv wn=6 wp=12
 Xlss_on onls_n lss_on VDD VSS phase_inv wn=1.5 wp=3
-Xlss_b lss_on LSS_B VDD VSS phase_inv wn=6 wp=12
+Xlss_b lss_on LSS_B VDD VSS phase_inv_soft wn=6 wp=1 lp=2 $ slow PMOS turn-off
 Xlsr_gate onlr_n LSR VDD VSS phase_inv wn=6 wp=12
 Xlsr_on onlr_n lsr_on VDD VSS phase_inv wn=1.5 wp=3
-Xlsr_b lsr_on LSR_B VDD VSS phase_inv wn=6 wp=12
+Xlsr_b lsr_on LSR_B VDD VSS phase_inv_soft wn=6 wp=1 lp=2 $ slow PMOS turn-off
 
-* replica switch, open as soon as the pre-set ends
-Xrp preset_mode RP_B VDD VSS phase_inv wn=1 wp=2
+* replica switch, closed in the pre-set and whenever no low side is requested outside chopping
+* RP closes a cycle before S3 and S4, as the low side opens, so that X never floats over VDD.
+Xrp_on rp_n rp_on VDD VSS phase_inv wn=0.5 wp=1
+Xrp rp_on RP_B VDD VSS phase_inv wn=1 wp=2
 
 * electrode short, closed only with both low sides open
 Xslg_n sl_request LSS_B LSR_B slg_n VDD VSS phase_nand3
@@ -225,12 +251,12 @@ Xslg_b slg_on SLG_B VDD VSS phase_inv wn=2 wp=4
 * high sides, HS_RET only with LS_RET open, HS_RET alone while the register is cleared
 Xhss_n HS_STIM release2 hss_n VDD VSS phase_nand2
 Xhss hss_n hss VDD VSS phase_inv wn=1.5 wp=3
-Xhss_b hss HSS_B VDD VSS phase_inv wn=5 wp=10
+Xhss_b hss HSS_B VDD VSS phase_inv_soft wn=5 wp=1 lp=2 $ slow turn-off
 Xhs_ret_n HS_RET hs_ret_n VDD VSS phase_inv
 Xhsr_request hs_ret_n release2 hsr_request VDD VSS phase_nand2
 Xhsr_n hsr_request LSR_B hsr_n VDD VSS phase_nand2
 Xhsr hsr_n hsr VDD VSS phase_inv wn=1.5 wp=3
-Xhsr_b hsr HSR_B VDD VSS phase_inv wn=5 wp=10
+Xhsr_b hsr HSR_B VDD VSS phase_inv_soft wn=5 wp=1 lp=2 $ slow turn-off
 
 * sink enable and steering, both dropped at once by the watchdog
 Xsteer_n steer_mode steer_mode_n VDD VSS phase_inv

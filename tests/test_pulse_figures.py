@@ -13,7 +13,7 @@ ANODIC = (13e-6, 23e-6)
 
 
 def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_error=0.0, swap=False, glitch=False,
-                  first_error=0.0, junction_spike=0.0):
+                  first_error=0.0, junction_spike=0.0, idle_spike=0.0, pin_spike=0.0):
     time = np.arange(0, 25e-6, 1e-9)
     first, second = (ANODIC, CATHODIC) if swap else (CATHODIC, ANODIC)
     current = step(time, *first, cathodic_ma * 1e-3) - step(time, *second, anodic_ma * 1e-3)
@@ -28,18 +28,27 @@ def pulse_columns(cathodic_ma=1.0, anodic_ma=1.0, cathodic_error=0.0, anodic_err
     current -= step(time, second[0] + 12e-9, second[0] + 30e-9, -first_error * 1e-3)
 
     chopping = square(time, first[0], first[1], 100e-9, VDD) + square(time, second[0], second[1], 100e-9, VDD)
+    other = VDD * (step(time, *first, 1) + step(time, *second, 1)) - chopping
     ramp = np.mod(time, 50e-9) / 50e-9
+
+    # every junction reversed by 0.1 V or more, but for the chosen spikes: N over X while chopping,
+    # N over X in the interphase, and E_STIM over VDD in the rest before the pulse
+    n = np.full_like(time, 0.4)
+    n[step(time, first[0] + 4.02e-6, first[0] + 4.022e-6, 1) > 0] = 1.0 + junction_spike
+    n[step(time, 12e-6, 12.002e-6, 1) > 0] = 1.0 + idle_spike
+    stim = 3.1 + step(time, 0.5e-6, 0.502e-6, VDD - 3.1 + pin_spike)
     columns = {
         "time": time,
-        "v(e_stim)": np.full_like(time, 1.0),
+        "v(e_stim)": stim,
         "v(e_ret)": 2.0 + current * 1e3,
         "v(load_mid)": np.full_like(time, 2.0),
-        "v(xdut.x)": np.full_like(time, 1.9),
-        "v(xdut.p1)": 1.9 - 0.5 * ramp,
-        "v(xdut.p2)": 1.9 - 0.55 * ramp,
-        "v(xdut.n)": np.where(step(time, first[0] + 4.02e-6, first[0] + 4.022e-6, 1) > 0, 1.9 + junction_spike, 1.3),
+        "v(xdut.x)": np.full_like(time, 1.0),
+        "v(xdut.p1)": 1.0 - 0.5 * ramp,
+        "v(xdut.p2)": 1.0 - 0.55 * ramp,
+        "v(xdut.n)": n,
         "v(xdut.steer)": step(time, *first, VDD) + step(time, *second, VDD) + step(time, 50e-9, 100e-9, VDD * glitch),
         "v(xdut.s1)": chopping,
+        "v(xdut.s2)": other,
         "v(xdut.lss)": step(time, first[0] - 200e-9, first[1] + 200e-9, VDD),
         "v(xdut.lsr)": step(time, second[0] - 200e-9, second[1] + 200e-9, VDD),
         "v(xdut.vb)": 1.2 + step(time, first[0] + 1e-6, first[0] + 1.1e-6, 0.012),
@@ -96,10 +105,33 @@ def test_first_edge_and_chopping_apart(tmp_path, first_error, chop_error):
 
 
 @pytest.mark.parametrize("spike", [0.4, 0.1])
-def test_junction_spike(tmp_path, spike):
-    print(f"N rising {spike} V above X for 2 ns")
+def test_junction_spike_while_chopping(tmp_path, spike):
+    print(f"N rising {spike} V above X for 2 ns while chopping")
     result = measure(tmp_path, junction_spike=spike)
-    assert result["junction_forward_v"] == pytest.approx(spike, abs=0.02)
+    assert result["junction_chopping_v"] == pytest.approx(spike, abs=0.01)
+    assert result["junction_forward_v"] == 0
+
+
+@pytest.mark.parametrize("chopping, idle", [(0.25, 0.15), (0.15, 0.25)])
+def test_junction_spikes_apart(tmp_path, chopping, idle):
+    print(f"N {chopping} V above X while chopping and {idle} V in the interphase")
+    result = measure(tmp_path, junction_spike=chopping, idle_spike=idle)
+    assert result["junction_chopping_v"] == pytest.approx(chopping, abs=0.01)
+    assert result["junction_forward_v"] == pytest.approx(idle, abs=0.01)
+
+
+def test_pin_over_supply(tmp_path):
+    print("E_STIM 0.12 V over VDD before the pulse")
+    result = measure(tmp_path, pin_spike=0.12)
+    assert result["junction_forward_v"] == pytest.approx(0.12, abs=0.01)
+    assert result["junction_chopping_v"] == 0
+
+
+def test_reversed_junctions_read_zero(tmp_path):
+    print("every junction reversed")
+    result = measure(tmp_path)
+    assert result["junction_forward_v"] == 0
+    assert result["junction_chopping_v"] == 0
 
 
 def test_load_from_environment(tmp_path, monkeypatch):
