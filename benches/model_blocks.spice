@@ -35,26 +35,37 @@ Vlow_x ls_x 0 {vdd-1.15}
 Rlow_ret ls_ret vdd 100meg
 Rlow_n ls_n 0 100meg
 
-* S1 and S2, 1.05 mA from P1 or P2 into N held by Vs12_n
+* S1 and S2 alone, 1.05 mA from P1 or P2 into N held by Vs12_n
 * X, which holds the PMOS n-wells, sits above N by a full capacitor swing and the switch drop.
-Xs12 vdd 0 s12_stim s12_ret s12_x s12_n s12_p1 s12_p2 high high low high low high low high high low high low low high low high high hfcs_bridge
-Is1 vdd s12_p1 1.05m
-Is2 vdd s12_p2 1.05m
-Rs1_shunt vdd s12_p1 10meg
-Rs2_shunt vdd s12_p2 10meg
+Xs1 vdd 0 s1_stim s1_ret s12_x s12_n s1_p1 s1_p2 high high low high low high low high high low low high low high low high high hfcs_bridge
+Is1 vdd s1_p1 1.05m
+Rs1_shunt vdd s1_p1 10meg
+Rs1_idle s1_p2 s12_x 100meg
+Rs1_stim s1_stim vdd 100meg
+Rs1_ret s1_ret vdd 100meg
+Xs2 vdd 0 s2_stim s2_ret s12_x s12_n s2_p1 s2_p2 high high low high low high low high low high high low low high low high high hfcs_bridge
+Is2 vdd s2_p2 1.05m
+Rs2_shunt vdd s2_p2 10meg
+Rs2_idle s2_p1 s12_x 100meg
+Rs2_stim s2_stim vdd 100meg
+Rs2_ret s2_ret vdd 100meg
 Vs12_n s12_n 0 1.5
 Vs12_x s12_x s12_n 0.65
-Rs12_stim s12_stim vdd 100meg
-Rs12_ret s12_ret vdd 100meg
 
-* S3 and S4, 1.05 mA from X into P1 and P2 held by Vs34_p
-Xs34 vdd 0 s34_stim s34_ret s34_x s34_n s34_p s34_p high high low high low high low high low high low high high low high low high hfcs_bridge
-Is34 vdd s34_x 2.1m
-Rs34_shunt vdd s34_x 10meg
+* S3 and S4 alone, 1.05 mA from X into P1 or P2 held by Vs34_p
+Xs3 vdd 0 s3_stim s3_ret s3_x s3_n s34_p s34_p high high low high low high low high low high low high high low low high high hfcs_bridge
+Is3 vdd s3_x 1.05m
+Rs3_shunt vdd s3_x 10meg
+Rs3_stim s3_stim vdd 100meg
+Rs3_ret s3_ret vdd 100meg
+Rs3_n s3_n 0 100meg
+Xs4 vdd 0 s4_stim s4_ret s4_x s4_n s34_p s34_p high high low high low high low high low high low high low high high low high hfcs_bridge
+Is4 vdd s4_x 1.05m
+Rs4_shunt vdd s4_x 10meg
+Rs4_stim s4_stim vdd 100meg
+Rs4_ret s4_ret vdd 100meg
+Rs4_n s4_n 0 100meg
 Vs34_p s34_p 0 1.5
-Rs34_stim s34_stim vdd 100meg
-Rs34_ret s34_ret vdd 100meg
-Rs34_n s34_n 0 100meg
 
 * Electrode short with HS_RET holding E_RET at VDD, 150 uA out of E_STIM as after a full pulse
 Xshort vdd 0 sl_stim sl_ret sl_x sl_n sl_p1 sl_p2 high low low high low high high low low high low high high low high low high hfcs_bridge
@@ -85,10 +96,6 @@ let r_hs = (top - v(hs_stim)) / 1.05m
 set r_high = "$&r_hs"
 let r_sl = (v(sl_ret) - v(sl_stim)) / 150u
 set r_short = "$&r_sl"
-let r_s1 = (v(s12_p1) - v(s12_n)) / 1.05m
-set r_s1 = "$&r_s1"
-let r_s2 = (v(s12_p2) - v(s12_n)) / 1.05m
-set r_s2 = "$&r_s2"
 
 * Sink against N
 dc Vmeter 0.1 2.0 0.025
@@ -104,15 +111,22 @@ let short = line - sink - 0.02 * line
 meas dc knee when short=0 cross=last
 set n_knee = "$&knee"
 
-* Low side and capacitor shorts, worst over their swing
+* Low side and capacitor switches, worst over their swing
 let x_low = top - 1.2
 dc Vlow_x $&x_low $&top 0.02
 let r_ls = vecmax((v(ls_stim) - v(ls_x)) / 1.05m)
 set r_low = "$&r_ls"
+dc Vs12_n 1.15 $&top 0.02
+let r_s1 = vecmax((v(s1_p1) - v(s12_n)) / 1.05m)
+let r_s2 = vecmax((v(s2_p2) - v(s12_n)) / 1.05m)
+set r_s1 = "$&r_s1"
+set r_s2 = "$&r_s2"
 let p_low = top - 1.85
 dc Vs34_p $&p_low $&top 0.02
-let r_s34 = vecmax((v(s34_x) - v(s34_p)) / 2.1m)
-set r_s34 = "$&r_s34"
+let r_s3 = vecmax((v(s3_x) - v(s34_p)) / 1.05m)
+let r_s4 = vecmax((v(s4_x) - v(s34_p)) / 1.05m)
+set r_s3 = "$&r_s3"
+set r_s4 = "$&r_s4"
 
 * Blocking capacitors at 1 MHz
 ac lin 1 1meg 1meg
@@ -129,7 +143,8 @@ echo "r_high = $r_high"
 echo "r_low = $r_low"
 echo "r_s1 = $r_s1"
 echo "r_s2 = $r_s2"
-echo "r_s34 = $r_s34"
+echo "r_s3 = $r_s3"
+echo "r_s4 = $r_s4"
 echo "r_short = $r_short"
 echo "c1 = $c1"
 echo "c2 = $c2"

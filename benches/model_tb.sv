@@ -45,7 +45,7 @@ module model_tb;
   endtask
 
   real before_first, before_last, charge_start, charge_end, span_start;
-  integer pulse, flags;
+  integer pulse, flags, ends;
   string scenario;
 
   initial begin
@@ -59,7 +59,18 @@ module model_tb;
       phase = 2'b01;
       #(2050 - $realtime + 0.01);
       charge_start = dut.charge_cathodic;
-      #(1000.0);
+
+      // Write N and the swing at the end of each of the window's 20 half-periods
+      ends = $fopen("model_ends.txt", "w");
+      if (ends == 0) $fatal(1, "model_tb: cannot write model_ends.txt");
+      $fdisplay(ends, "time_ns capacitor n_v swing_v");
+      repeat (20) begin
+        @(clk);
+        #0.01;
+        if (dut.ended_capacitor == 1) $fdisplay(ends, "%.3f 1 %.9e %.9e", $realtime, dut.v_n, dut.v_c1);
+        if (dut.ended_capacitor == 2) $fdisplay(ends, "%.3f 2 %.9e %.9e", $realtime, dut.v_n, dut.v_c2);
+      end
+      $fclose(ends);
       charge_end = dut.charge_cathodic;
       $display("window_cathodic_a = %.9e", (charge_end - charge_start) / 1.0e-6);
       $display("window_n_v = %.6f", dut.v_n);
@@ -98,6 +109,8 @@ module model_tb;
     if (scenario == "biphasic") $display("anodic_mean_a = %.9e", dut.charge_anodic / dut.time_anodic);
     $display("n_lowest_v = %.6f", dut.n_lowest);
     $display("cap_swing_v = %.6f", dut.swing_largest);
+    $display("hold_x_pin_v = %.9e", dut.hold_x_pin);
+    $display("hold_intervals = %0d", dut.hold_intervals);
     $display("low_decisions = %0d", dut.low_decisions);
     $display("comply_flags = %0d", flags);
     $finish;

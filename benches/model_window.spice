@@ -9,7 +9,7 @@ rphase0 phase0_source phase0 1k
 * stimulus through the load
 bload load_current 0 v = (v(e_ret) - v(load_mid)) / {rload}
 
-.save v(load_current) v(xdut.n)
+.save v(load_current) v(xdut.n) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.s1) v(xdut.s2)
 .tran 1n 3.1u 0 4n
 
 .control
@@ -17,8 +17,11 @@ set num_threads=1
 run
 * Average over ten whole clock periods, a microsecond into the phase, as the model does
 meas tran cathodic_a avg v(load_current) from=2.05u to=3.05u
-meas tran n_end find v(xdut.n) at=3.05u
 echo "transistor_cathodic_a = $&cathodic_a"
-echo "transistor_n_v = $&n_end"
+
+* Write the bridge nodes and the S1 and S2 gates for the half-period ends
+set wr_singlescale
+set wr_vecnames
+wrdata window.txt v(xdut.n) v(xdut.x) v(xdut.p1) v(xdut.p2) v(xdut.s1) v(xdut.s2)
 .endc
 .end

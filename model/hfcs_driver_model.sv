@@ -49,6 +49,14 @@ module hfcs_driver_model (
   real n_lowest = 1e9;
   real swing_largest = 0.0;
   integer low_decisions = 0;
+  integer ended_capacitor = 0;  // capacitor whose charging half-period closed at the last edge, 0 for none
+
+  // Electrode pins, and X against the lower pin while the low side is open
+  // X is taken at VDD whenever the low side is open, as the hold puts it there.
+  real v_stim = 0.0;
+  real v_ret = 0.0;
+  real hold_x_pin = 0.0;
+  integer hold_intervals = 0;
 
   // Controller in the loop
   logic [7:0] code_on;
@@ -68,6 +76,10 @@ module hfcs_driver_model (
   logic conducting = 1'b0;
   logic cathodic = 1'b0;
   logic first_capacitor = 1'b0;
+  logic stim_high = 1'b0;
+  logic ret_high = 1'b1;
+  logic short_closed = 1'b1;
+  logic low_side_open = 1'b1;
 
   // Read block figures from +params=FILE, one "name value" a line
   initial begin : read_parameters
@@ -133,11 +145,49 @@ module hfcs_driver_model (
     return 0.5 * (low + high);
   endfunction
 
+  // Place both pins from the high side, the electrode's charge and the load current
+  // Without a current through the sink the pins differ by the electrode voltage, less what the electrode
+  // short drops across the load. With neither high side closed the pins float, so their mean is kept.
+  task automatic place_pins(input real current);
+    real difference, middle;
+    if (conducting) begin
+      if (cathodic) begin
+        v_ret = vdd - current * r_high;
+        v_stim = v_ret - current * r_load - v_electrode;
+      end else begin
+        v_stim = vdd - current * r_high;
+        v_ret = v_stim - current * r_load + v_electrode;
+      end
+      return;
+    end
+    difference = short_closed ? v_electrode * r_short / (r_short + r_load) : v_electrode;
+    if (ret_high) middle = vdd - 0.5 * difference;
+    else if (stim_high) middle = vdd + 0.5 * difference;
+    else middle = 0.5 * (v_stim + v_ret);
+    v_ret = middle + 0.5 * difference;
+    v_stim = middle - 0.5 * difference;
+  endtask
+
+  // Record X against the lower pin in the hold
+  task automatic record_hold();
+    real lower;
+    if (!low_side_open) return;
+    lower = (v_stim < v_ret) ? v_stim : v_ret;
+    if (hold_intervals == 0 || vdd - lower > hold_x_pin) hold_x_pin = vdd - lower;
+  endtask
+
   // Advance the state over one interval in the held configuration
   task automatic advance(input real span);
     real setting, capacitor, r_conduct, r_idle, headroom, resistance, current, ramp, n_end, sign;
     setting = code_on * lsb;
     current = 0.0;
+    ended_capacitor = 0;
+
+    // The electrode short only lowers the pins' difference, so the interval's start and end bound it.
+    place_pins(0.0);
+    record_hold();
+    if (low_side_open) hold_intervals = hold_intervals + 1;
+
     case (mode)
       CATHODIC_C1, CATHODIC_C2, ANODIC_C1, ANODIC_C2: begin
         capacitor = first_capacitor ? c1 : c2;
@@ -158,6 +208,7 @@ module hfcs_driver_model (
           v_c1 = v_c1 * $exp(-span / (r_idle * c1));
         end
         v_n = n_end;
+        ended_capacitor = first_capacitor ? 1 : 2;
         if (n_end < n_lowest) n_lowest = n_end;
         if (cathodic) begin
           charge_cathodic = charge_cathodic + current * span;
@@ -181,6 +232,8 @@ module hfcs_driver_model (
       default: v_n = vdd;
     endcase
     i_load = !conducting ? 0.0 : cathodic ? current : -current;
+    place_pins(current);
+    record_hold();
     if (v_c1 > swing_largest) swing_largest = v_c1;
     if (v_c2 > swing_largest) swing_largest = v_c2;
   endtask
@@ -224,6 +277,10 @@ module hfcs_driver_model (
     conducting = (mode == CATHODIC_C1) || (mode == CATHODIC_C2) || (mode == ANODIC_C1) || (mode == ANODIC_C2);
     cathodic = (mode == CATHODIC_C1) || (mode == CATHODIC_C2);
     first_capacitor = (mode == CATHODIC_C1) || (mode == ANODIC_C1);
+    stim_high = hs_stim;
+    ret_high = hs_ret;
+    short_closed = sl;
+    low_side_open = !(ls_stim || ls_ret);
   end
 
 endmodule
