@@ -34,11 +34,14 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# drawn bridge, and its extracted netlist with the parallel fingers merged for the driver benches
-layout: build/layout/hfcs_bridge.gds build/layout/hfcs_bridge_merged.spice
+# drawn bridge, its LEF view, and its extracted netlist with the parallel fingers merged for the driver benches
+layout: build/layout/hfcs_bridge.gds build/layout/hfcs_bridge.lef build/layout/hfcs_bridge_merged.spice
 
 build/layout/hfcs_bridge.gds: layout/hfcs_bridge.py
 	$(PYTHON_EXE) layout/hfcs_bridge.py
+
+build/layout/hfcs_bridge.lef: build/layout/hfcs_bridge.gds layout/write_lef.sh
+	sh layout/write_lef.sh hfcs_bridge
 
 build/layout/hfcs_bridge_merged.spice: build/layout/hfcs_bridge.gds layout/merge_fingers.py circuits/hfcs_bridge.spice
 	signoff extract signoff/bridge.toml hfcs_bridge

@@ -349,3 +349,113 @@ Request withdrawn in the pre-set
    for one cycle, and N stays at 1.07 V or more at every corner in the same
    runs. The low side then closes for two cycles with no sink current, which
    moves 4.5 to 10 pC through the electrodes against 0.1 to 0.6 pC before.
+
+Current paths in the bridge
+---------------------------
+
+Every drop and bus of the capacitor, switch and electrode paths is drawn for its
+peak and RMS current at ff_hot. The currents below are the channel currents of
+the extracted bridge's devices in the pulse bench at ff_hot and 5.5 V on the
+layout as drawn here, read from a copy of the deck that saves them (while
+designing). A top plate carries the sum of its two switches, and the X plate is
+given the sum of every device on X, which bounds it. The RMS is taken over a
+10 us phase, and for the replica over its 100 ns pre-set. The hold between
+phases will close RP with S1, S3 and S4 and charge X, P1, P2 and N to VDD through
+RREP, which draws at most VDD / RREP as it starts. With the 1.08 kOhm that RREP
+shows in the same run's pre-set this is 5.1 mA, which sets the replica path. VDD
+is drawn for it and the high side's peak together.
+
+The kit's technology LEF (sky130_fd_sc_hd__nom.tlef) gives an average limit at
+90 C for each cut in mA a cut and for each metal in mA per um of width, and an
+RMS limit for each metal. It gives no peak limit and no figure for licon or li1.
+The current reverses between a capacitor's charge and its short, so its average
+over a cycle is close to nil, and the RMS is held to the average limit instead.
+Every path keeps its RMS at least 8 times below it. The peaks last a few
+nanoseconds in each 50 ns half-period, and they are held to the average limit as
+well, as if they flowed all the time, with one cut of each array missing. N has
+the least margin on its peak (1.37), then the top-plate drops (1.47).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 24 36
+
+   * - Path
+     - Peak (mA)
+     - RMS (mA)
+     - Limit at 90 C
+     - Drawn
+   * - C1 or C2 top plate, at its trunk
+     - 18.6
+     - 2.36
+     - via4 2.49 mA a cut, met5 10.17 mA/um
+     - met5 bus 6.4 um wide, 12 via4 onto the met4 trunk
+   * - C1 or C2 top plate, at each of its five met4 strips
+     - 3.7
+     - 0.47
+     - via4 2.49 mA a cut, met4 6.8 mA/um
+     - 8 via4, strip 4 um wide, 12 to 26 via3 into each unit
+   * - P1 or P2 trunk
+     - 18.6
+     - 2.36
+     - met4 6.8 mA/um, via3 0.48 mA a cut
+     - met4 5 um wide, 84 via3 from each stub
+   * - S3 or S4 (S3_P alone)
+     - 18.6 (12.1)
+     - 2.23 (1.49)
+     - met3 6.8 and met2 2.8 mA/um, via2 0.48 mA a cut
+     - a 3 um met3 stub from each side of each device, 77 via2 onto its 4.6 um met2 strap
+   * - S3, S4 and RP sources and drains
+     - 1.5 a strip
+     - 0.19 a strip
+     - met1 2.8 mA/um, via1 0.29 and mcon 0.36 mA a cut
+     - 0.6 um met1, 14 via1 and 27 mcon on each
+   * - S1 or S2
+     - 10.2
+     - 0.77
+     - as for S3
+     - as for S3, with 0.29 um met1 on each source and drain, 84 via2 onto N
+   * - N trunk
+     - 10.2
+     - 1.09
+     - met2 2.8 mA/um
+     - met2 5 um wide
+   * - X plate connections
+     - 20.9
+     - 3.68
+     - met3 6.8 mA/um, via2 0.48 mA a cut
+     - the 3 um stubs of S3, S4 and the low sides with 77 via2 each, and RREP's 2 um stub with 35 via2, all ending in the met3 plate
+   * - Low sides LS_STIM and LS_RET
+     - 8.6
+     - 1.03
+     - as for S3
+     - as for S1, with 84 via2 onto the pin trunk
+   * - High sides HS_STIM and HS_RET
+     - 1.4
+     - 1.01
+     - as for S3
+     - as for S1, with 70 via2 onto VDD and 84 onto the pin trunk
+   * - SL
+     - 0.10
+     - below 0.01
+     - met3 6.8 mA/um, via2 0.48 mA a cut
+     - stubs of 0.44 um (SL_N) and 0.89 um (SL_P), with 5 and 22 via2 at the straps and 12 and 24 onto the pin trunks
+   * - E_STIM and E_RET pins
+     - 8.6
+     - 1.03
+     - met2 2.8 mA/um
+     - met2 trunks 5 um wide
+   * - VDD
+     - 6.5 (4.6 in the run)
+     - 1.01
+     - met2 2.8 mA/um
+     - met2 trunk 4 um wide
+   * - RP and RREP_TOP
+     - 5.1 (4.4 in the run)
+     - 1.38
+     - met2 2.8 mA/um, via2 0.48 mA a cut
+     - RP's 3 um stubs with 70 via2 onto VDD and onto RREP_TOP, met2 trunk 4 um wide
+   * - RREP contacts
+     - 5.1
+     - 1.38
+     - mcon 0.36, via1 0.29 and via2 0.48 mA a cut, met3 6.8 mA/um
+     - at each end 48 mcon, 48 via1, 35 via2 and a 2 um met3 stub, with li1 over the whole head

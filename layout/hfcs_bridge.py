@@ -29,6 +29,9 @@ RREP_WIDTH = 2.85
 RREP_LENGTH = 9.5
 RREP_ENDS = ("RREP_TOP", "X")
 
+# Capacitor shorts and the replica switch, whose peaks reach 1.3 to 1.5 mA a strip
+WIDE_STRIPS = ("S3_N", "S3_P", "S4_N", "S4_P", "RP")
+
 # Deep n-well of the isolated p-wells
 DNWELL_NET = "VDD"
 
@@ -49,8 +52,16 @@ ROW = [
     "HS_STIM", "SL_P", "HS_RET", "RP",
 ]
 DROPS = {"P1": "S1_N", "P2": "S2_N"}
-TRUNKS = ["VSS", "VDD", "E_STIM", "E_RET", "RREP_TOP", "N", "P1", "P2"]
 PORTS = ["VDD", "VSS", "E_STIM", "E_RET", "X", "N", "P1", "P2"]
+
+# Trunks from the bottom of the channel up, with their metal and width.
+# Widths hold each net's peak current at ff_hot within the LEF's average limit at 90 C
+# (design notes, "Current paths in the bridge"). P1 and P2 run side by side on met4 above the rest.
+TRUNKS = {
+    "VSS": ("met2", 2.0), "VDD": ("met2", 4.0), "E_STIM": ("met2", 5.0), "E_RET": ("met2", 5.0),
+    "RREP_TOP": ("met2", 4.0), "N": ("met2", 5.0), "P1": ("met4", 5.0), "P2": ("met4", 5.0),
+}
+SHARED_ROW = ("P1", "P2")
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
@@ -59,7 +70,7 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "hvi": (75, 20),
     "hvntm": (125, 20), "nsdm": (93, 44), "psdm": (94, 20), "rpm": (86, 20),
-    "polyres": (66, 13), "met2.label": (69, 5), "met3.label": (70, 5),
+    "polyres": (66, 13), "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
 }
 
 # Cuts: size, spacing, enclosure by the metal below and above
@@ -73,6 +84,8 @@ CUTS = {
 }
 
 SD = 0.39          # source or drain between gates
+STRIP = 0.29       # met1 over a source or drain
+WIDE_STRIP = 0.6
 TAP = 0.45         # guard ring tap width
 RING_GAP = 0.6     # diffusion to guard ring
 GATE_SIDE = 1.6    # diffusion to guard ring on the gate bar side
@@ -80,8 +93,10 @@ HOLE_GAP = 0.6     # p-well ring to n-well hole edge
 DNW_INSIDE = 1.5   # n-well overlap inside the deep n-well
 DNW_OUTSIDE = 0.4  # n-well overlap outside the deep n-well
 WELL_MARGIN = 0.4  # n-well around its tap ring
-TRUNK = 2.0
-TRUNK_PITCH = 3.0
+TRUNK_GAP = 1.0
+STUB = 3.0         # met3 stub from a device to its trunk
+STUB_GAP = 0.8
+BUS = 6.4          # met5 bus of a top plate, four via4 columns
 BOTTOM = -6.0      # gate pins
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -108,8 +123,8 @@ def label(layer, text, x, y):
     top.shapes(layer_index[layer + ".label"]).insert(db.DText(text, db.DTrans(db.DVector(grid(x), grid(y)))))
 
 
-def cuts(layer, x0, y0, x1, y1, margin=None, pitch=None):
-    """Fill a rectangle with a centred array of cuts."""
+def cuts(layer, x0, y0, x1, y1, margin=None, pitch=None, avoid=()):
+    """Fill a rectangle with a centred array of cuts, leaving out those that touch an avoided box."""
     size, space, below, above = CUTS[layer]
     margin = max(below, above) if margin is None else margin
     pitch = pitch or size + space
@@ -119,11 +134,16 @@ def cuts(layer, x0, y0, x1, y1, margin=None, pitch=None):
     rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
     left = grid((x0 + x1 - (columns - 1) * pitch - size) / 2)
     bottom = grid((y0 + y1 - (rows - 1) * pitch - size) / 2)
+    count = 0
     for column in range(columns):
         for row in range(rows):
             x = grid(left + column * pitch)
             y = grid(bottom + row * pitch)
+            if any(x < a1 and x + size > a0 and y < b1 and y + size > b0 for a0, b0, a1, b1 in avoid):
+                continue
             box(layer, x, y, x + size, y + size)
+            count += 1
+    return count
 
 
 def cut(layer, x, y):
@@ -144,14 +164,17 @@ def mos(name, x0):
     if kind == "n":
         box("hvntm", x0 - 0.185, -0.185, right + 0.185, width + 0.185)
 
-    # Contact the strips, sources on even ones and drains on odd ones
+    # Contact the strips, sources on even ones and drains on odd ones.
+    # Each strip's via1 sit in its own half, so about half of its current runs along the met1.
+    # Devices with over 1 mA a strip at their peak get strips reaching over the gates.
+    strip = WIDE_STRIP if name in WIDE_STRIPS else STRIP
     middle = width / 2
     for index in range(fingers + 1):
         center = x0 + index * pitch + SD / 2
         cuts("licon", center - 0.085, 0.12, center + 0.085, width - 0.12, margin=0.0)
         box("li", center - 0.165, 0.12, center + 0.165, width - 0.12)
         cuts("mcon", center - 0.085, 0.2, center + 0.085, width - 0.2, margin=0.0)
-        box("met1", center - 0.145, 0.05, center + 0.145, width - 0.05)
+        box("met1", center - strip / 2, 0.05, center + strip / 2, width - 0.05)
         if index % 2 == 0:
             cuts("via1", center - 0.075, middle + 0.3, center + 0.075, width - 0.3, margin=0.0)
         else:
@@ -174,12 +197,15 @@ def mos(name, x0):
     box("met2", pin - 0.2, BOTTOM, pin + 0.2, -0.64)
     label("met2", gate, pin, BOTTOM + 0.2)
 
-    # Leave one met3 stub for each bus, at the quarters or at the ends of a narrow device
-    stub = grid(min(2.0, (right - x0 - 0.4) / 2))
-    inset = (right - x0) / 4 if right - x0 >= 4 * stub else stub / 2
+    # Leave one met3 stub for each bus on either side of the middle, so that neither strap
+    # carries much more than half of the device current to its stub
+    gap = STUB_GAP if right - x0 >= 2 * STUB + STUB_GAP else 0.4
+    stub = grid(min(STUB, (right - x0 - gap) / 2))
+    offset = (stub + gap) / 2
+    middle_x = (x0 + right) / 2
     return right, [
-        (source, grid(x0 + inset), stub, upper, name),
-        (drain, grid(right - inset), stub, lower, name),
+        (source, grid(middle_x - offset), stub, upper, name),
+        (drain, grid(middle_x + offset), stub, lower, name),
     ]
 
 
@@ -300,12 +326,16 @@ def resistor(x0, y_center):
     stubs = []
     slots = int((RREP_WIDTH - 0.17 + 0.2) / 0.39 + 1e-6)
     spacing = (RREP_WIDTH - 0.17 - slots * 0.19) / max(1, slots - 1)
-    for net, start in ((RREP_ENDS[0], body0 - 2.1), (RREP_ENDS[1], body1 + 0.1)):
+    heads = ((x0, body0 + 0.08), (body1 - 0.08, x1))
+    for net, start, (left, right) in zip(RREP_ENDS, (body0 - 2.1, body1 + 0.1), heads):
         for slot in range(slots):
             y = y0 + 0.085 + slot * (0.19 + spacing)
             box("licon", start, y, start + 2.0, y + 0.19)
         contact = (start - 0.08, y0, start + 2.08, y1)
-        box("li", *contact)
+
+        # Cover the whole head with li1, because Magic's LEF gives the contact that extent
+        # and the lef check wants every pin shape on drawn metal of its net
+        box("li", left, y0, right, y1)
         cuts("mcon", *contact, margin=0.06)
         box("met1", *contact)
         cuts("via1", *contact, margin=0.1)
@@ -339,25 +369,48 @@ box("hvi", -1.0, BOTTOM + 0.5, row_right + 1.0, ceiling + 1.0)
 resistor_stubs, row_right = resistor(row_right + 4.0, 5.0)
 stubs += resistor_stubs
 
-# Run the trunks on met2 and X on a met3 band that joins the capacitor plate
+# Stack the trunks up the channel, P1 and P2 sharing the top row
 print("wiring the trunks")
-channel = ceiling + 2.0
-trunk_y = {net: channel + index * TRUNK_PITCH for index, net in enumerate(TRUNKS)}
-band = channel + len(TRUNKS) * TRUNK_PITCH
-for net in TRUNKS:
-    xs = [center for stub_net, center, width, pad, owner in stubs if stub_net == net]
+drops = {net: center for net, center, width, pad, owner in stubs if (net, owner) in DROPS.items()}
+trunk_y = {}
+y = ceiling + 2.0
+for net, (metal, width) in TRUNKS.items():
+    if net in SHARED_ROW[1:]:
+        trunk_y[net] = trunk_y[SHARED_ROW[0]]
+        continue
+    trunk_y[net] = y
+    y += width + TRUNK_GAP
+band = y
+
+
+def span(net):
+    edges = [(center - width / 2, center + width / 2)
+             for stub_net, center, width, pad, owner in stubs if stub_net == net]
+    if net in drops:
+        edges.append((drops[net] - BUS / 2, drops[net] + BUS / 2))
+    return min(edge[0] for edge in edges) - 0.5, max(edge[1] for edge in edges) + 0.5
+
+
+spans = {net: span(net) for net in TRUNKS}
+if spans[SHARED_ROW[0]][1] + 0.4 > spans[SHARED_ROW[1]][0]:
+    raise SystemExit(f"error: the {' and '.join(SHARED_ROW)} trunks overlap in their shared row")
+for net, (metal, width) in TRUNKS.items():
+    x0, x1 = spans[net]
     y = trunk_y[net]
-    box("met2", min(xs) - 1.5, y, max(xs) + 1.5, y + TRUNK)
+    box(metal, x0, y, x1, y + width)
     if net in PORTS:
-        label("met2", net, min(xs) - 1.0, y + TRUNK / 2)
+        label(metal, net, x0 + 0.5, y + width / 2)
+
+# Join each stub to its trunk, or X to a met3 band that joins the capacitor plate
 for net, center, width, pad, owner in stubs:
     x0, x1 = center - width / 2, center + width / 2
     if net == MIM_PLATE:
         box("met3", x0, pad[1], x1, band + 1.0)
     else:
+        metal, trunk_width = TRUNKS[net]
         y = trunk_y[net]
-        box("met3", x0, pad[1], x1, y + TRUNK)
-        cuts("via2", x0, y, x1, y + TRUNK)
+        box("met3", x0, pad[1], x1, y + trunk_width)
+        cuts("via2" if metal == "met2" else "via3", x0, y, x1, y + trunk_width)
     cuts("via2", x0, pad[1], x1, pad[3])
 
 # Draw the capacitor array with a ring of dummy units shorted to the plate
@@ -381,13 +434,17 @@ label("met3", MIM_PLATE, left + 1.0, band + 1.5)
 # met3 plate, though the top plate screens it, and would add about 3 pF to each capacitor.
 reach = MIM_SIDE / 2 - 2.0
 half = 2.0
+
+# Keep the plate contacts out from under the met5 buses, because Magic's rules flag
+# a capm contact that a via4 overlaps
+buses = [(drops[net] - BUS / 2 - 0.3, -1e6, drops[net] + BUS / 2 + 0.3, 1e6) for net in MIM_TOP.values()]
 for row in range(rows):
     for column in range(columns):
         x0 = array_left + column * pitch
         y0 = array_bottom + row * pitch
         box("capm", x0, y0, x0 + MIM_SIDE, y0 + MIM_SIDE)
         xc, yc = x0 + MIM_SIDE / 2, y0 + MIM_SIDE / 2
-        cuts("via3", xc - reach, yc - half, xc + reach, yc + half, margin=0.3, pitch=2.0)
+        cuts("via3", xc - reach, yc - half, xc + reach, yc + half, margin=0.3, pitch=2.0, avoid=buses)
         if 0 < row < rows - 1 and 0 < column < columns - 1:
             continue
         # Short a dummy's top plate to the plate below, out past the array edge
@@ -406,21 +463,19 @@ for row in range(rows):
 # Join the top plates by one met4 strip a row and a met5 bus down to each trunk
 strip_left = array_left + pitch + MIM_SIDE / 2 - reach
 strip_right = array_left + MIM_COLUMNS * pitch + MIM_SIDE / 2 + reach
-drops = {net: center for net, center, width, pad, owner in stubs if (net, owner) in DROPS.items()}
 for letter, net in MIM_TOP.items():
     xc = drops[net]
     y = trunk_y[net]
-    box("met4", xc - 1.0, y, xc + 1.0, y + TRUNK)
-    cuts("via3", xc - 1.0, y, xc + 1.0, y + TRUNK)
-    cut("via4", xc, y + 1.0)
+    width = TRUNKS[net][1]
+    drop = cuts("via4", xc - BUS / 2, y, xc + BUS / 2, y + width)
     rows_used = [index for index, name in enumerate(MIM_ROWS) if name == letter]
     for index in rows_used:
         yc = array_bottom + (index + 1) * pitch + MIM_SIDE / 2
         box("met4", strip_left, yc - half, strip_right, yc + half)
-        cut("via4", xc, yc - 1.2)
-        cut("via4", xc, yc + 1.2)
+        strap = cuts("via4", xc - BUS / 2, yc - half, xc + BUS / 2, yc + half)
     top_row = array_bottom + (max(rows_used) + 1) * pitch + MIM_SIDE / 2
-    box("met5", xc - 2.0, y, xc + 2.0, top_row + 2.5)
+    box("met5", xc - BUS / 2, y, xc + BUS / 2, top_row + 2.5)
+    print(f"{net}: {drop} via4 at the trunk, {strap} on each of {len(rows_used)} met4 strips")
 
 # Write the cell
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)
