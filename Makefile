@@ -112,6 +112,7 @@ review-phase: all
 
 review-loss: all
 	signoff sim $(CONFIG) clock_loss vddl_loss --corner $(CORNERS) --out build/review/loss
+	signoff sim $(CONFIG) clock_loss --corner $(CORNERS) --at clock_hold=1 --out build/review/loss_high
 
 review-first-edge: all
 	signoff sim $(REVIEW) first_edge --corner $(CORNERS) --schematic --out build/review/first_edge

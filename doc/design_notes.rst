@@ -254,6 +254,64 @@ STEER pulse before reset
    and the pulse bench counts no such pulse (steer_glitches 0 at every corner,
    while designing).
 
+Between phases
+--------------
+
+N and X left alone after a phase
+   Once a phase's tail had opened S1 and S2 and the low side, nothing held X
+   or N. In the pulse bench at tt N sat 0.31 V above X through the interphase
+   (peak 0.45 V) across the p+ of S1_P and S2_P in their n-wells on X, and at
+   ff_hot N reached 6.10 V with X 0.5 V over VDD (pulse bench of commit
+   d37195e, while designing). Between phases the bridge is now held: RP, S2,
+   S3 and S4 closed with the sink in its dump, so X, P1, P2 and N sit at VDD
+   through RREP. The mode register decodes the hold from the controller's rest,
+   interphase and discharge states, and the cleared register means the hold,
+   so the watchdog and power-up reach it too.
+
+S1 opened with N near VDD
+   The first hold closed RP, S1, S3 and S4, so S1 opened at the tail's end and
+   closed again once S3 and S4 were in. When S1 opened with N at VDD, S1_P's
+   channel charge had nowhere to go but N, which jumped from 3.58 to 3.90 V,
+   0.32 V over X, and stayed there for the two cycles until the hold (pulse
+   bench at tt, while designing). Reading the interlocks also showed that a
+   forced discharge in phase 1 would have kept S1 closed and S3 out for good.
+   The hold now uses S2, which closes at a phase's last edge as in chopping
+   and stays closed, so N is never left alone. The pre-set uses the same S2
+   and S4 with the sink on N, and at a phase's first edge S4 opens while S2
+   stays closed, so N keeps its path there too. S2 and S3 got a bypass and S4
+   an override that let them close beside each other only while both low
+   sides are open.
+
+Tail chopping with X at VDD
+   The tail chopped for one more cycle with the sink in its dump, so X sat at
+   VDD at its edges, and each edge kicked X, P1 and P2 over VDD: 0.28 V at tt
+   and 0.50 V at ff_hot, against the 0.3 V that chopping may take (pulse bench
+   with the S2 hold, while designing). The tail no longer chops. At a phase's
+   last chopping edge the sink leaves N, S1 opens and S2 closes for good, and
+   the sink's falling current still finds N joined to C2.
+
+Pins kicked over VDD as a phase ends
+   With the tail quiet, the step that opens the low side was left. At the
+   anodic end it opens HS_STIM and LS_RET together, the pins float, and their
+   channel charge took E_RET 0.185 V (tt) and 0.259 V (ff_hot) over VDD,
+   against 0.2 V outside chopping. These attempts were recorded (pulse bench at
+   tt and ff_hot, while designing):
+
+   1. Gate drivers whose PMOS pull-up is 1 by 2 um, so the high sides and the
+      low sides' PMOS open over 10 to 40 ns: 0.125 and 0.223 V. The pins were
+      now clean, but X floated up with them while the low side opened and
+      stayed 0.15 V over VDD until the hold.
+   2. RP closing as the low side opens, a cycle before S3 and S4, so X is tied
+      to VDD through RREP while the low side's charge leaves: 0.082 V (tt) and
+      0.094 V (ff_hot).
+
+Slow low-side gates against the watchdog's order
+   The slow rise of LSR_B let the guard NAND trip at mid-rail while LS_RET's
+   PMOS still conducted, and S4 closed 1.7 to 2.6 ns before LSR_B reached half
+   (row forced_discharge_order, phase_gen bench at tt, ss_cold and ff_hot, while
+   designing). The guard NAND now has 0.42 um NMOS and 4 um PMOS, so it trips
+   near VDD, and S4 closes 4.4 to 7.6 ns after LS_RET is off (same runs).
+
 Layout
 ------
 

@@ -70,7 +70,7 @@ module hfcs_driver_model (
   );
 
   // Bridge configuration of the coming half-period
-  typedef enum logic [2:0] {SHORTED, FLOATING, SHORTED_CHARGING, CATHODIC_C1, CATHODIC_C2, ANODIC_C1, ANODIC_C2,
+  typedef enum logic [2:0] {SHORTED, FLOATING, CATHODIC_C1, CATHODIC_C2, ANODIC_C1, ANODIC_C2,
                             ELECTRODE_SHORT} mode_t;
   mode_t mode = ELECTRODE_SHORT;
   logic conducting = 1'b0;
@@ -218,7 +218,7 @@ module hfcs_driver_model (
           time_anodic = time_anodic + span;
         end
       end
-      SHORTED, SHORTED_CHARGING: begin
+      SHORTED: begin
         v_c1 = v_c1 * $exp(-span / (r_s3 * c1));
         v_c2 = v_c2 * $exp(-span / (r_s4 * c2));
         v_n = vdd;
@@ -254,7 +254,7 @@ module hfcs_driver_model (
       if (clock_high) return ANODIC_C1;
       return ANODIC_C2;
     end
-    if (chop) return SHORTED_CHARGING;
+    // The tail, the step that opens the low side and the pre-set leave S2 alone on N, so no capacitor moves.
     return FLOATING;
   endfunction
 
