@@ -11,23 +11,25 @@ import sys
 import tomllib
 
 # Simulation level of each bench's figures
-# The phase_gen and nonoverlap_mismatch decks load the gates with the bridge, which the driver configuration
-# swaps for its extracted netlist, so their rows are on the extracted bridge like the whole-driver benches.
+# The drawn cells swap in their extracted netlists wherever a deck instantiates them, so the phase_gen and
+# nonoverlap_mismatch decks, which load the gates with the bridge, and the comparator deck, which takes its bias
+# from the sink's reference diode, run on extracted layout as well.
+BOTH = "extracted bridge and sink"
 LEVELS = {
-    "pulse": "extracted bridge",
-    "overhead": "extracted bridge",
-    "test_open": "extracted bridge",
-    "test_nominal": "extracted bridge",
-    "clock_loss": "extracted bridge",
-    "vddl_loss": "extracted bridge",
-    "powerup": "extracted bridge",
-    "preset_abort": "extracted bridge",
-    "phase_gen": "extracted bridge",
+    "pulse": BOTH,
+    "overhead": BOTH,
+    "test_open": BOTH,
+    "test_nominal": BOTH,
+    "clock_loss": BOTH,
+    "vddl_loss": BOTH,
+    "powerup": BOTH,
+    "preset_abort": BOTH,
+    "phase_gen": BOTH,
     "nonoverlap_mismatch": "extracted bridge",
     "hfcs_bridge": "extracted bridge",
     "bridge_switches": "extracted bridge",
-    "dnl": "schematic",
-    "comply_comp": "schematic",
+    "dnl": "extracted sink",
+    "comply_comp": "extracted sink",
     "level_shift": "schematic",
     "model": "model",
     "logic": "RTL in Icarus",

@@ -52,7 +52,7 @@ rlsr lsr_source lsr {rgate}
 vlsr_b lsr_b_source 0 {vdd}
 rlsr_b lsr_b_source lsr_b {rgate}
 
-* SL opens at tsl, LS_STIM closes at the first edge once S1 is off
+* SL opens at tsl, LS_STIM closes at the first edge once S4 is off
 vslg slg_source 0 dc 0 pwl(0 {vdd} {tsl} {vdd} {tsl+edge} 0)
 rslg slg_source slg {rgate}
 vslg_b slg_b_source 0 dc {vdd} pwl(0 0 {tsl} 0 {tsl+edge} {vdd})
@@ -62,31 +62,30 @@ rlss lss_source lss {rgate}
 vlss_b lss_b_source 0 dc {vdd} pwl(0 {vdd} {tf+gap+ls_shift} {vdd} {tf+gap+ls_shift+edge} 0)
 rlss_b lss_b_source lss_b {rgate}
 
-* RP closes with S1 in the pre-set and opens rp_lag after the low side closes
-vrp_b rp_b_source 0 dc 0 pwl(0 {vdd} {tpre+gap} {vdd} {tpre+gap+edge} 0 {tf+gap+ls_shift+rp_lag} 0
-+ {tf+gap+ls_shift+rp_lag+edge} {vdd})
+* RP holds X through the hold and the pre-set and opens rp_lag after the low side closes
+vrp_b rp_b_source 0 dc 0 pwl(0 0 {tf+gap+ls_shift+rp_lag} 0 {tf+gap+ls_shift+rp_lag+edge} {vdd})
 rrp_b rp_b_source rp_b {rgate}
 
-* S1 closes in the pre-set, then S1 and S4 conduct in phase 1 (CLK high) from tf+half on
-* S3 stays closed through the pre-set, then S2 and S3 conduct in phase 2 (CLK low) from tf on
+* S2, S3 and S4 hold the bridge and carry the pre-set, S4 opens at the first edge, then S2 and S3
+* conduct in phase 2 (CLK low) from tf on and S1 and S4 in phase 1 (CLK high) from tf+half on
 * Each PWL repeats its last 100 ns, one clock period.
-vs1 s1_source 0 dc {vdd} pwl(0 0 {tpre+gap} 0 {tpre+gap+edge} {vdd} {tf} {vdd} {tf+edge} 0
-+ {tf+half+gap} 0 {tf+half+gap+edge} {vdd} {tf+2*half} {vdd}) r={tf}
+vs1 s1_source 0 dc 0 pwl(0 0 {tf+half+gap} 0 {tf+half+gap+edge} {vdd} {tf+2*half} {vdd} {tf+2*half+edge} 0
++ {tf+3*half+gap} 0) r={tf+half+gap}
 rs1 s1_source s1 {rgate}
-vs1_b s1_b_source 0 dc 0 pwl(0 {vdd} {tpre+gap} {vdd} {tpre+gap+edge} 0 {tf} 0 {tf+edge} {vdd}
-+ {tf+half+gap} {vdd} {tf+half+gap+edge} 0 {tf+2*half} 0) r={tf}
+vs1_b s1_b_source 0 dc {vdd} pwl(0 {vdd} {tf+half+gap} {vdd} {tf+half+gap+edge} 0 {tf+2*half} 0
++ {tf+2*half+edge} {vdd} {tf+3*half+gap} {vdd}) r={tf+half+gap}
 rs1_b s1_b_source s1_b {rgate}
-vs4 s4_source 0 dc 0 pwl(0 {vdd} {tpre} {vdd} {tpre+edge} 0 {tf} 0
+vs4 s4_source 0 dc {vdd} pwl(0 {vdd} {tf} {vdd} {tf+edge} 0
 + {tf+half+gap} 0 {tf+half+gap+edge} {vdd} {tf+2*half} {vdd} {tf+2*half+edge} 0 {tf+3*half+gap} 0) r={tf+half+gap}
 rs4 s4_source s4 {rgate}
-vs4_b s4_b_source 0 dc {vdd} pwl(0 0 {tpre} 0 {tpre+edge} {vdd} {tf} {vdd}
+vs4_b s4_b_source 0 dc 0 pwl(0 0 {tf} 0 {tf+edge} {vdd}
 + {tf+half+gap} {vdd} {tf+half+gap+edge} 0 {tf+2*half} 0 {tf+2*half+edge} {vdd} {tf+3*half+gap} {vdd}) r={tf+half+gap}
 rs4_b s4_b_source s4_b {rgate}
-vs2 s2_source 0 dc 0 pwl(0 0 {tf+gap} 0 {tf+gap+edge} {vdd} {tf+half} {vdd} {tf+half+edge} 0
-+ {tf+2*half+gap} 0) r={tf+gap}
+vs2 s2_source 0 dc {vdd} pwl(0 {vdd} {tf+half} {vdd} {tf+half+edge} 0 {tf+2*half+gap} 0
++ {tf+2*half+gap+edge} {vdd} {tf+3*half} {vdd}) r={tf+half}
 rs2 s2_source s2 {rgate}
-vs2_b s2_b_source 0 dc {vdd} pwl(0 {vdd} {tf+gap} {vdd} {tf+gap+edge} 0 {tf+half} 0 {tf+half+edge} {vdd}
-+ {tf+2*half+gap} {vdd}) r={tf+gap}
+vs2_b s2_b_source 0 dc 0 pwl(0 0 {tf+half} 0 {tf+half+edge} {vdd} {tf+2*half+gap} {vdd}
++ {tf+2*half+gap+edge} 0 {tf+3*half} 0) r={tf+half}
 rs2_b s2_b_source s2_b {rgate}
 vs3 s3_source 0 dc {vdd} pwl(0 {vdd} {tf+half} {vdd} {tf+half+edge} 0 {tf+2*half+gap} 0
 + {tf+2*half+gap+edge} {vdd} {tf+3*half} {vdd}) r={tf+half}
@@ -95,9 +94,8 @@ vs3_b s3_b_source 0 dc 0 pwl(0 0 {tf+half} 0 {tf+half+edge} {vdd} {tf+2*half+gap
 + {tf+2*half+gap+edge} 0 {tf+3*half} 0) r={tf+half}
 rs3_b s3_b_source s3_b {rgate}
 
-* start X, its capacitors and N from ground
-* They float in discharge, held only by leakage, which leaves the operating point ill-conditioned.
-.ic v(x)=0 v(p1)=0 v(p2)=0 v(n)=0
+* start X, its capacitors and N at VDD, where the hold keeps them
+.ic v(x)={vdd} v(p1)={vdd} v(p2)={vdd} v(n)={vdd}
 
 * probes for the capacitance check, silent in the run
 iprobe_x 0 x dc 0 ac 0

@@ -136,15 +136,21 @@ discharge (00). CODE must not change the charge balance of a pulse, so it is
 held from the start of the pulse until it returns to discharge, whatever the
 host drives in between.
 
-Each active phase starts with one pre-set cycle. The replica switch RP holds the
-bridge node X where the load will hold it, through RREP, a poly resistor that
-stands for the 1 kOhm electrode, while the sink is steered into N and the low
-side is still open. The low side closes at the first falling CLK edge after the
-pre-set, so the load current starts within a few nanoseconds. A phase ends in
-four cycles: the sink is steered into its dump while chopping goes on for one
-more cycle, the capacitor switches open, the low side opens, and the capacitors
-are shorted. If the host withdraws a request during its pre-set, the phase ends
-the same way.
+Between phases the bridge is held. The replica switch RP and the capacitor
+switches S2, S3 and S4 are closed with the sink in its dump, so the bridge node
+X, both capacitors' top plates and the sink node N rest at VDD through RREP, a
+poly resistor that stands for the 1 kOhm electrode. The hold is the state of a
+cleared mode register, so power-up, reset and the watchdog reach it as well.
+
+Each active phase starts with one pre-set cycle, the hold with the sink steered
+into N and the low side still open, so RREP puts X where the load will hold it.
+At the first falling CLK edge S4 opens, then RP opens and the low side closes
+while S2 stays closed, so the load current starts within a few nanoseconds. A
+phase ends in three cycles. At its last chopping edge the sink is steered into
+its dump, S1 opens and S2 closes and stays closed, so N keeps its path while
+the sink's current falls and never floats. One cycle later the low side opens
+and RP closes, and one cycle after that S3 and S4 close into the hold. If the
+host withdraws a request during its pre-set, the phase ends the same way.
 
 The comparator decides at every CLK edge whether N, the sink node, has fallen
 below VTH (about 0.89 V). The controller ignores the first pair of decisions of
@@ -162,8 +168,8 @@ returns to discharge.
 
 If no CLK edge reaches the phase generator for 0.37 to 1.07 us, it forces
 discharge on its own. It steers the sink into its dump first, then opens the
-capacitor switches, and shorts the electrodes within 1.08 us of the last edge
-(clock_loss and vddl_loss benches).
+low side and enters the hold, and shorts the electrodes within 1.08 us of the
+last edge (clock_loss and vddl_loss benches).
 
 The replica stands for the 1 kOhm bench load. On other loads the first 10 to
 20 ns of each phase settle with the load's own resistance: 10 ns after the
