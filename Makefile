@@ -34,19 +34,31 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# drawn bridge, and its extracted netlist with the parallel fingers merged for the driver benches
-layout: build/layout/hfcs_bridge.gds build/layout/hfcs_bridge_merged.spice
+# drawn bridge and sink, their extracted netlists with the parallel fingers merged for the driver benches, and their LEF views
+layout: build/layout/hfcs_bridge.gds build/layout/hfcs_bridge_merged.spice build/layout/hfcs_bridge.lef \
+	build/layout/dac_sink.gds build/layout/dac_sink_merged.spice build/layout/dac_sink.lef
 
 build/layout/hfcs_bridge.gds: layout/hfcs_bridge.py
 	$(PYTHON_EXE) layout/hfcs_bridge.py
+
+build/layout/dac_sink.gds: layout/dac_sink.py
+	$(PYTHON_EXE) layout/dac_sink.py
 
 build/layout/hfcs_bridge_merged.spice: build/layout/hfcs_bridge.gds layout/merge_fingers.py circuits/hfcs_bridge.spice
 	signoff extract signoff/bridge.toml hfcs_bridge
 	$(PYTHON_SYSTEM) layout/merge_fingers.py build/extracted/hfcs_bridge.spice $@ --schematic circuits/hfcs_bridge.spice
 
-# layout picture for the docs, committed
-layout-png: build/layout/hfcs_bridge.gds
+build/layout/dac_sink_merged.spice: build/layout/dac_sink.gds layout/merge_fingers.py circuits/dac_sink.spice
+	signoff extract signoff/sink.toml dac_sink
+	$(PYTHON_SYSTEM) layout/merge_fingers.py build/extracted/dac_sink.spice $@ --schematic circuits/dac_sink.spice
+
+build/layout/%.lef: build/layout/%.gds layout/write_lef.sh
+	sh layout/write_lef.sh $*
+
+# layout pictures for the docs, committed
+layout-png: build/layout/hfcs_bridge.gds build/layout/dac_sink.gds
 	$(PYTHON_EXE) layout/hfcs_bridge_png.py
+	$(PYTHON_EXE) layout/dac_sink_png.py
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -4,12 +4,15 @@
 Magic writes each transistor finger and each MIM unit as its own instance, which made the whole-driver
 decks about twice as slow. Fingers with the same model, size and nets become one kit instance with
 m = mult = N and the mean junction area and perimeter of a finger, and a unit whose two plates are the
-same net (a dummy) is dropped. Wiring capacitors are kept as they are. Given the schematic, each merged
-instance takes the name and the drain side of the schematic device it stands for, so that a bench can
-probe a switch's channel current on the extracted bridge as on the schematic.
+same net, or a transistor with all four terminals on one net (a dummy), is dropped. Wiring capacitors
+are kept as they are. Given the schematic, each merged instance takes the name and the drain side of
+the schematic device it stands for, so that a bench can probe a switch's channel current on the
+extracted bridge as on the schematic. Subcircuits of the schematic's own file are flattened as Magic
+flattens them, their devices named INSTANCE_DEVICE and their inner nets INSTANCE_NET.
 """
 
 import argparse
+import re
 import sys
 from collections import OrderedDict
 
@@ -17,6 +20,7 @@ MOS = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = "sky130_fd_pr__res_high_po"
 JUNCTIONS = ("ad", "as", "pd", "ps")
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(Exception):
@@ -34,25 +38,77 @@ def parameters(words):
 
 
 def number(text):
-    try:
-        return float(text)
-    except ValueError:
-        raise NetlistError(f"{text!r} is not a plain number") from None
+    """A SPICE number, with its scale suffix if it has one (Magic writes ps=1.2348k)."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not found:
+        raise NetlistError(f"{text!r} is not a plain number")
+    return float(found.group(1)) * SCALES.get(found.group(2), 1.0)
 
 
-def schematic_devices(lines):
-    """Name, model, nets, width and length of each kit device of a hand-written subcircuit."""
-    devices = []
+def subcircuits(lines):
+    """Ports, default parameters and element lines of each subcircuit in a hand-written file."""
+    found = OrderedDict()
+    current = None
     for line in lines:
         words = line.split()
-        if not words or words[0].startswith("*") or words[0].startswith("+") or not words[0].lower().startswith("x"):
+        if not words or words[0].startswith("*"):
             continue
-        model_index = next((i for i, word in enumerate(words) if word in MOS + (CAPACITOR,)), None)
-        if model_index is None:
-            continue
-        values = parameters(words[model_index + 1:])
-        devices.append({"name": words[0], "model": words[model_index], "nets": words[1:model_index],
-                        "w": number(values["w"]), "l": number(values["l"]), "m": int(number(values.get("m", "1")))})
+        if words[0].lower() == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = parameters([word for word in words[2:] if "=" in word])
+            current = found.setdefault(words[1].lower(), {"ports": ports, "defaults": defaults, "lines": []})
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current["lines"].append(words)
+    return found
+
+
+def resolve(value, scope):
+    """A parameter value: a number, or {name} from the enclosing instance."""
+    if value.startswith("{") and value.endswith("}"):
+        name = value[1:-1].strip().lower()
+        if name not in scope:
+            raise NetlistError(f"parameter {name!r} is not set")
+        return scope[name]
+    return value
+
+
+def schematic_devices(lines, top=None):
+    """Name, model, nets, width and length of each kit device of a hand-written subcircuit, flattened."""
+    circuits = subcircuits(lines)
+    if not circuits:
+        return []
+    top = top.lower() if top and top.lower() in circuits else next(reversed(circuits))
+    devices = []
+
+    def expand(name, prefix, nets, scope):
+        circuit = circuits[name]
+        for words in circuit["lines"]:
+            if not words[0].lower().startswith("x"):
+                continue
+            local = [nets.get(word.lower(), prefix + word) for word in words[1:]]
+            model_index = next((i for i, word in enumerate(words) if word in MOS + (CAPACITOR,)), None)
+            if model_index is not None:
+                values = {key: resolve(value, scope) for key, value in parameters(words[model_index + 1:]).items()}
+                devices.append({"name": prefix + words[0], "model": words[model_index],
+                                "nets": local[:model_index - 1], "w": number(values["w"]), "l": number(values["l"]),
+                                "m": int(number(values.get("m", "1")))})
+                continue
+            plain = [word for word in words[1:] if "=" not in word]
+            child = plain[-1].lower() if plain else ""
+            if child not in circuits:
+                continue
+            inner = dict(circuits[child]["defaults"])
+            inner.update({key: resolve(value, scope) for key, value in parameters([w for w in words[1:] if "=" in w]).items()})
+            ports = circuits[child]["ports"]
+            if len(ports) != len(plain) - 1:
+                raise NetlistError(f"{words[0]} gives {len(plain) - 1} nets to {child} of {len(ports)} ports")
+            mapped = {port.lower(): local[index] for index, port in enumerate(ports)}
+            expand(child, prefix + words[0] + "_", mapped, inner)
+
+    ports = circuits[top]["ports"]
+    expand(top, "", {port.lower(): port for port in ports}, dict(circuits[top]["defaults"]))
     return devices
 
 
@@ -81,6 +137,7 @@ def merge(lines, schematic=None):
     """The merged netlist's lines, and how many instances went in and came out."""
     header, groups, others, footer = [], OrderedDict(), [], []
     inside = False
+    top = None
     read = 0
     for line in lines:
         words = line.split()
@@ -92,6 +149,7 @@ def merge(lines, schematic=None):
             if inside:
                 raise NetlistError("a second .subckt inside the first")
             inside = True
+            top = words[1] if len(words) > 1 else None
             header.append(line)
             continue
         if keyword == ".ends":
@@ -125,6 +183,8 @@ def merge(lines, schematic=None):
             if len(nets) != 4:
                 raise NetlistError(f"a transistor with {len(nets)} nets: {line.strip()}")
             drain, gate, source, body = nets
+            if drain == gate == source == body:
+                continue
             junction = {name: number(values[name]) for name in JUNCTIONS}
 
             # Put the lower-named diffusion first, swapping its junctions with it, since the device is symmetric.
@@ -142,7 +202,7 @@ def merge(lines, schematic=None):
         raise NetlistError("the subcircuit is not closed")
 
     body = []
-    devices = schematic_devices(schematic) if schematic is not None else None
+    devices = schematic_devices(schematic, top) if schematic is not None else None
     for index, ((model, nets, width, length), fingers) in enumerate(groups.items()):
         count = len(fingers)
         name = f"X{index}"

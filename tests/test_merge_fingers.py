@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from layout.merge_fingers import NetlistError, merge
+from layout.merge_fingers import NetlistError, merge, number
 
 CASE = pathlib.Path(__file__).parent / "cases" / "fingers.spice"
 
@@ -79,3 +79,45 @@ def test_unmatched_or_doubled_device_fails(edit):
     schematic = edit(SCHEMATIC.read_text()).splitlines(keepends=True)
     with pytest.raises(NetlistError):
         merge(CASE.read_text().splitlines(keepends=True), schematic)
+
+
+BITS = pathlib.Path(__file__).parent / "cases" / "bits.spice"
+BITS_SCHEMATIC = pathlib.Path(__file__).parent / "cases" / "bits_schematic.spice"
+
+
+def test_scaled_numbers():
+    print("SPICE scale suffixes as Magic writes them")
+    assert number("1.2348k") == pytest.approx(1234.8)
+    assert number("3meg") == pytest.approx(3e6)
+    assert number("2.5e-14") == pytest.approx(2.5e-14)
+    assert number("0.5u") == pytest.approx(5e-7)
+    with pytest.raises(NetlistError):
+        number("1.2kk")
+
+
+def test_bits_fold_back_to_their_units():
+    print("each bit's units fold to m = mult = 2^k under the flattened schematic's names, the dummy dropped")
+    lines, read, written = merge(BITS.read_text().splitlines(keepends=True),
+                                 BITS_SCHEMATIC.read_text().splitlines(keepends=True))
+    assert (read, written) == (8, 5)
+    rows = {row[0]: row for row in instances(lines)}
+    assert set(rows) == {"XREF", "XBIT0_XMIR", "XBIT0_XCAS", "XBIT1_XMIR", "XBIT1_XCAS"}
+    assert rows["XBIT1_XMIR"][1:5] == ["xbit1_tail", "VB", "VSS", "VSS"] and "m=2" in rows["XBIT1_XMIR"]
+    assert rows["XBIT1_XCAS"][1:5] == ["N", "G1", "xbit1_tail", "VSS"] and "mult=2" in rows["XBIT1_XCAS"]
+    assert "ps=601.195" in rows["XBIT1_XCAS"] and "as=100.445" in rows["XBIT1_XCAS"]
+    assert "m=1" in rows["XBIT0_XMIR"] and "m=1" in rows["XREF"]
+    assert not any(row[1:5] == ["VSS"] * 4 for row in rows.values())
+
+
+def test_unset_parameter_fails():
+    print("a subcircuit parameter that nothing sets")
+    schematic = BITS_SCHEMATIC.read_text().replace("m={units}", "m={count}").splitlines(keepends=True)
+    with pytest.raises(NetlistError):
+        merge(BITS.read_text().splitlines(keepends=True), schematic)
+
+
+def test_missing_unit_fails():
+    print("a bit drawn one unit short matches no schematic device")
+    lines = [line for line in BITS.read_text().splitlines(keepends=True) if not line.startswith("X1 ")]
+    with pytest.raises(NetlistError):
+        merge(lines, BITS_SCHEMATIC.read_text().splitlines(keepends=True))
