@@ -49,7 +49,7 @@ build/layout/hfcs_bridge_merged.spice: build/layout/hfcs_bridge.gds layout/merge
 	$(PYTHON_SYSTEM) layout/merge_fingers.py build/extracted/hfcs_bridge.spice $@ --schematic circuits/hfcs_bridge.spice
 
 build/layout/dac_sink_merged.spice: build/layout/dac_sink.gds layout/merge_fingers.py circuits/dac_sink.spice
-	signoff extract signoff/sink.toml dac_sink
+	signoff extract -D netlist= signoff/sink.toml dac_sink
 	$(PYTHON_SYSTEM) layout/merge_fingers.py build/extracted/dac_sink.spice $@ --schematic circuits/dac_sink.spice
 
 build/layout/%.lef: build/layout/%.gds layout/write_lef.sh

@@ -180,11 +180,22 @@ def place():
     return roles
 
 
+def schematic_units():
+    """Units of each bit as the schematic gives them."""
+    units = {}
+    for line in (ROOT / "circuits" / "dac_sink.spice").read_text().splitlines():
+        found = re.match(r"XBIT(\d)\s.*\sdac_bit\s.*units=(\d+)", line)
+        if found:
+            units[int(found.group(1))] = int(found.group(2))
+    return units
+
+
 roles = place()
+units = schematic_units()
 counts = {bit: sum(1 for role in roles.values() if role == bit) for bit in range(8)}
 for bit in range(8):
-    if counts[bit] != 2 ** bit:
-        sys.exit(f"error: bit {bit} has {counts[bit]} units, not {2 ** bit}")
+    if counts[bit] != units.get(bit):
+        sys.exit(f"error: bit {bit} has {counts[bit]} units, and the schematic {units.get(bit)}")
 print(f"placed {sum(counts.values())} units, 2 reference units and "
       f"{sum(1 for role in roles.values() if role == 'dummy')} dummies in a {2 * HALF + 1} x {2 * HALF + 1} array")
 
