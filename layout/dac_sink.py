@@ -201,16 +201,16 @@ print(f"placed {sum(counts.values())} units, 2 reference units and "
 
 
 def lanes_of(row):
-    """Channel lanes of one row, bottom up."""
+    """Channel lanes of one row, bottom up, VB last and so farthest from the N strap."""
     bits = sorted({role for (r, _), role in roles.items() if r == row and isinstance(role, int)})
     if any(role == "ref" for (r, _), role in roles.items() if r == row):
-        return ["VB", "REFTAIL", "VCAS"]
+        return ["REFTAIL", "VCAS", "VB"]
     if not bits:
         return []
-    names = ["VB"]
+    names = []
     for bit in bits:
         names += [f"TAIL{bit}", f"GATEN{bit}", f"GATED{bit}", f"SELNB{bit}", f"SELDB{bit}"]
-    return names
+    return names + ["VB"]
 
 
 LANES = max(len(lanes_of(row)) for row in range(-HALF, HALF + 1))
