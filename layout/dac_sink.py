@@ -1,4 +1,5 @@
 # Current-sink DAC layout
+import os
 import re
 import sys
 from pathlib import Path
@@ -8,7 +9,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "build" / "layout" / "dac_sink.gds"
-TECH_LEF = Path("/opt/pdk") / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "techlef" / "sky130_fd_sc_hd__nom.tlef"
+TECH_LEF = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "techlef"
+            / "sky130_fd_sc_hd__nom.tlef")
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -55,8 +57,6 @@ KICK_X = (0.2, 3.8)
 GATE_PAD_Y = LINE_Y + 2.8
 LANE_Y = LINE_Y + 3.3
 STUB = {"SELNB": 1.79, "VB": 3.59, "SELDB": 5.39, "GATEN": 8.39, "TAIL": 9.085, "GATED": 9.78}
-N_X = CASCODE_X + SD / 2
-DUMP_X = CASCODE_X + 2 * 1.0 + 2.5 * SD
 # The dump strap runs over the lanes, well away from N, since N must carry little capacitance.
 N_BAND = (LINE_Y + 0.2, LINE_Y + 0.2 + N_STRAP)
 DUMP_BAND = (LANE_Y + 1.5, LANE_Y + 1.5 + DUMP_STRAP)
@@ -117,18 +117,14 @@ def cut(layer, x, y):
     box(layer, x - half, y - half, x + half, y + half)
 
 
-def via_pad(x, y, upto="met3"):
-    """Stacked via1 and via2 on a small met2 pad, and via3 if asked."""
+def via_pad(x, y):
+    """Stacked via1 and via2 on a small met2 pad."""
     cut("via1", x, y)
     box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    if upto in ("met3", "met4"):
-        cut("via2", x, y)
-    if upto == "met4":
-        box("met3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-        cut("via3", x, y)
+    cut("via2", x, y)
 
 
-def poly_contact(x, y, width=None):
+def poly_contact(x, y):
     """Contact a poly pad from li up to a small met1 pad."""
     cut("licon", x, y)
     box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
@@ -377,19 +373,16 @@ logic_top = y
 logic_right = max(right for _, _, right in logic) + 1.0
 
 # Bus between the logic and the array
-BUS = ["DEN", "STEER", "SN", "SD"] + [f"B{bit}" for bit in range(8)] + ["VDD", "VSS", "VCAS"]
+BUS = ["SN", "SD"] + [f"B{bit}" for bit in range(8)] + ["VDD", "VSS", "VCAS"]
 for bit in range(8):
     BUS += [f"GATEN{bit}", f"GATED{bit}", f"SELNB{bit}", f"SELDB{bit}", f"TAIL{bit}"]
 BUS += ["VB", "REFTAIL"]
-BUS.remove("DEN")
-BUS.remove("STEER")
 bus_x = {net: logic_right + 1.0 + index * BUS_PITCH for index, net in enumerate(BUS)}
 bus_right = logic_right + 1.0 + len(BUS) * BUS_PITCH
 DUMP_COLLECTOR = bus_right + 1.5
 N_COLLECTOR = DUMP_COLLECTOR + COLLECTOR + 4.0
 ARRAY_X0 = grid(N_COLLECTOR + COLLECTOR + 1.5)
 ARRAY_Y0 = 0.0
-array_height = (2 * HALF + 1) * ROW_PITCH
 bus_reach = {net: [] for net in BUS}
 
 
