@@ -48,9 +48,11 @@ build/layout/hfcs_bridge_merged.spice: build/layout/hfcs_bridge.gds layout/merge
 	signoff extract signoff/bridge.toml hfcs_bridge
 	$(PYTHON_SYSTEM) layout/merge_fingers.py build/extracted/hfcs_bridge.spice $@ --schematic circuits/hfcs_bridge.spice
 
+# Coupling capacitors under 0.1 fF (447 of the sink's 1429, 0.02 pF together) are dropped. With them,
+# the pulse bench's operating point at tt fell back to a transient one that did not finish.
 build/layout/dac_sink_merged.spice: build/layout/dac_sink.gds layout/merge_fingers.py circuits/dac_sink.spice
 	signoff extract -D netlist= signoff/sink.toml dac_sink
-	$(PYTHON_SYSTEM) layout/merge_fingers.py build/extracted/dac_sink.spice $@ --schematic circuits/dac_sink.spice
+	$(PYTHON_SYSTEM) layout/merge_fingers.py build/extracted/dac_sink.spice $@ --schematic circuits/dac_sink.spice --smallest 1e-16
 
 build/layout/%.lef: build/layout/%.gds layout/write_lef.sh
 	sh layout/write_lef.sh $*

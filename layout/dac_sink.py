@@ -16,8 +16,8 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "hvi": (75, 20), "hvntm": (125, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "met2.label": (69, 5), "met4.label": (71, 5),
+    "hvi": (75, 20), "hvntm": (125, 20), "nsdm": (93, 44), "psdm": (94, 20), "capm": (89, 44),
+    "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
 }
 
 # Cuts: size, spacing, enclosure by the metal below and above
@@ -41,7 +41,7 @@ DNL_LIMIT = 0.05
 VSS_WIDTH = 2.4
 N_STRAP = 0.4
 DUMP_STRAP = 0.6
-COLLECTOR = 4.0
+COLLECTOR = 2.0
 LANE_PITCH = 0.4
 LANE_WIDTH = 0.26
 
@@ -57,8 +57,15 @@ KICK_X = (0.2, 3.8)
 GATE_PAD_Y = LINE_Y + 2.8
 LANE_Y = LINE_Y + 3.3
 STUB = {"SELNB": 1.79, "VB": 3.59, "SELDB": 5.39, "GATEN": 8.39, "TAIL": 9.085, "GATED": 9.78}
+SHIELD_X = 11.2
+
+# Cascode bias decoupling: MIM units over the mirrors, capm on VSS and the met3 plate on VCAS.
+# The met4 strap over them stays narrow, since Magic counts met4 over capm as coupling to the plate.
+CAP_X = (0.5, 11.5)
+CAP_Y = (MIRROR_Y + 0.05, LINE_Y - 0.45)
+CAP_STRAP = 1.5
 # The dump strap runs over the lanes, well away from N, since N must carry little capacitance.
-N_BAND = (LINE_Y + 0.2, LINE_Y + 0.2 + N_STRAP)
+N_BAND = (LINE_Y + 1.5, LINE_Y + 1.5 + N_STRAP)
 DUMP_BAND = (LANE_Y + 1.5, LANE_Y + 1.5 + DUMP_STRAP)
 
 # Logic rows: trunk pitch and the gaps around each group of devices
@@ -197,16 +204,21 @@ print(f"placed {sum(counts.values())} units, 2 reference units and "
 
 
 def lanes_of(row):
-    """Channel lanes of one row, bottom up, VB last and so farthest from the N strap."""
+    """Channel lanes of one row, bottom up, with None for an empty lane."""
     bits = sorted({role for (r, _), role in roles.items() if r == row and isinstance(role, int)})
     if any(role == "ref" for (r, _), role in roles.items() if r == row):
-        return ["REFTAIL", "VCAS", "VB"]
+        return ["REFTAIL", "VCAS", "SHIELD", "VB"]
     if not bits:
         return []
+
+    # Keep each cascode gate lane between lanes that move with it when the bits steer, not against it:
+    # its own tail, and the select lines of the dump side, which rise as the N side's gates do.
+    # VB goes last, between a VSS shield lane and the next row's VSS strap, since a select line
+    # beside it would add to the kick-cancel capacitors of one side only.
     names = []
     for bit in bits:
-        names += [f"TAIL{bit}", f"GATEN{bit}", f"GATED{bit}", f"SELNB{bit}", f"SELDB{bit}"]
-    return names + ["VB"]
+        names += [f"GATEN{bit}", f"TAIL{bit}", f"GATED{bit}", f"SELNB{bit}", f"SELDB{bit}"]
+    return names + ["SHIELD", "VB"]
 
 
 LANES = max(len(lanes_of(row)) for row in range(-HALF, HALF + 1))
@@ -373,10 +385,12 @@ logic_top = y
 logic_right = max(right for _, _, right in logic) + 1.0
 
 # Bus between the logic and the array
-BUS = ["SN", "SD"] + [f"B{bit}" for bit in range(8)] + ["VDD", "VSS", "VCAS"]
+BUS = ["SN", "SD"] + [f"B{bit}" for bit in range(8)] + ["VDD", "VSS"]
 for bit in range(8):
     BUS += [f"GATEN{bit}", f"GATED{bit}", f"SELNB{bit}", f"SELDB{bit}", f"TAIL{bit}"]
-BUS += ["VB", "REFTAIL"]
+
+# VCAS is the last line, so that its plates can leave the bus on met3 without crossing a jumper.
+BUS += ["VB", "REFTAIL", "VCAS"]
 bus_x = {net: logic_right + 1.0 + index * BUS_PITCH for index, net in enumerate(BUS)}
 bus_right = logic_right + 1.0 + len(BUS) * BUS_PITCH
 DUMP_COLLECTOR = bus_right + 1.5
@@ -403,7 +417,8 @@ for trunk_y, spans, right in logic:
             box("met2", x0 - 0.3, y_trunk, logic_right, y_trunk + TRUNK_WIDTH)
             box("met3", logic_right - 0.5, y_trunk - 0.03, x1 + 0.17, y_trunk + TRUNK_WIDTH + 0.03)
             cut("via2", logic_right - 0.3, y_trunk + TRUNK_WIDTH / 2)
-            cut("via2", x1, y_trunk + TRUNK_WIDTH / 2)
+            if net != "VCAS":
+                cut("via2", x1, y_trunk + TRUNK_WIDTH / 2)
             bus_reach[net].append(y_trunk + TRUNK_WIDTH / 2)
         else:
             box("met2", x0 - 0.3, y_trunk, x1 + 0.3, y_trunk + TRUNK_WIDTH)
@@ -530,12 +545,14 @@ for row in range(-HALF, HALF + 1):
         x = unit_x(column)
         cuts("via1", x + 0.3, y0 + 0.1, x + UNIT_WIDTH - 0.3, y0 + VSS_WIDTH - 0.1)
 
-    # Take the strap up to the met4 ring at both ends
+    # Take the strap up to the met4 ring at both ends, the met3 well clear of the MIM plates
     for column in (-HALF, HALF):
-        x = unit_x(column)
-        box("met3", x + 0.5, y0 + 0.1, x + UNIT_WIDTH - 0.5, y0 + VSS_WIDTH - 0.1)
-        count2 = cuts("via2", x + 0.5, y0 + 0.1, x + UNIT_WIDTH - 0.5, y0 + VSS_WIDTH - 0.1)
-        count3 = cuts("via3", x + 0.5, y0 + 0.1, x + UNIT_WIDTH - 0.5, y0 + VSS_WIDTH - 0.1)
+        x0, x1 = unit_x(column) + 0.5, unit_x(column) + UNIT_WIDTH - 2.5
+        if column > 0:
+            x0, x1 = x0 + 2.0, x1 + 2.0
+        box("met3", x0, y0 + 0.1, x1, y0 + VSS_WIDTH - 0.1)
+        count2 = cuts("via2", x0, y0 + 0.1, x1, y0 + VSS_WIDTH - 0.1)
+        count3 = cuts("via3", x0, y0 + 0.1, x1, y0 + VSS_WIDTH - 0.1)
         vss_stacks[(row, column)] = (count2, count3)
 
     stubs = []
@@ -558,10 +575,25 @@ for row in range(-HALF, HALF + 1):
         box("met2", x - 0.13, y_start - 0.16, x + 0.13, y_lane + 0.16)
         cut("via1", x, y_lane)
     for net, y_lane in lane_y.items():
+        if net == "SHIELD":
+            continue
         reach = max(x for n, x, _ in stubs if n == net)
         box("met1", bus_x[net] - 0.2, y_lane, reach + 0.2, y_lane + LANE_WIDTH)
-        cut("via1", bus_x[net], y_lane + LANE_WIDTH / 2)
+        if net == "VCAS":
+            via_pad(bus_x[net], y_lane + LANE_WIDTH / 2)
+        else:
+            cut("via1", bus_x[net], y_lane + LANE_WIDTH / 2)
         bus_reach[net].append(y_lane + LANE_WIDTH / 2)
+
+    # Tie the shield lane up to the next row's VSS strap once a unit
+    y_lane = lane_y["SHIELD"]
+    reach = max(x for n, x, _ in stubs if n == "VB")
+    box("met1", bus_x["VB"] - 0.2, y_lane, reach + 0.2, y_lane + LANE_WIDTH)
+    for column in range(-HALF, HALF + 1):
+        x = unit_x(column) + SHIELD_X
+        if x < reach:
+            cut("via1", x, y_lane + LANE_WIDTH / 2)
+            box("met2", x - 0.13, y_lane + LANE_WIDTH / 2 - 0.16, x + 0.13, row_y(row + 1) + 0.5)
 
     # N and the dump on met3 straps, out to their collectors
     if any(net.startswith("GATEN") for net, _, _ in stubs):
@@ -570,15 +602,36 @@ for row in range(-HALF, HALF + 1):
         cuts("via3", N_COLLECTOR + 0.5, y0 + N_BAND[0], N_COLLECTOR + COLLECTOR - 0.5, y0 + N_BAND[1])
         cuts("via3", DUMP_COLLECTOR + 0.5, y0 + DUMP_BAND[0], DUMP_COLLECTOR + COLLECTOR - 0.5, y0 + DUMP_BAND[1])
 
-# Bus lines on met2
+# VCAS decoupling over the inner 17 x 17 units, its plates joined on met3 to the VCAS line
+print("drawing the VCAS decoupling")
+cap_units = 0
+for row in range(-HALF + 1, HALF):
+    y0 = row_y(row)
+    plate = (y0 + CAP_Y[0] - 0.14, y0 + CAP_Y[1] + 0.14)
+    # Narrow the plate's lead under the N and dump collectors
+    box("met3", bus_x["VCAS"] - 0.3, plate[0], unit_x(-HALF) - 0.5, plate[0] + 0.6)
+    box("met3", unit_x(-HALF) - 0.5, plate[0], unit_x(HALF - 1) + UNIT_WIDTH, plate[1])
+    bus_reach["VCAS"] += [plate[0] + 0.3, plate[1] - 0.3]
+    middle = y0 + (CAP_Y[0] + CAP_Y[1]) / 2
+    box("met4", unit_x(-HALF) + 0.5, middle - CAP_STRAP / 2, unit_x(HALF) + UNIT_WIDTH - 0.5, middle + CAP_STRAP / 2)
+    for column in range(-HALF + 1, HALF):
+        x0 = unit_x(column)
+        box("capm", x0 + CAP_X[0], y0 + CAP_Y[0], x0 + CAP_X[1], y0 + CAP_Y[1])
+        cuts("via3", x0 + CAP_X[0] + 0.3, middle - CAP_STRAP / 2, x0 + CAP_X[1] - 0.3, middle + CAP_STRAP / 2)
+        cap_units += 1
+print(f"  {cap_units} MIM units of {CAP_X[1] - CAP_X[0]:.2f} x {CAP_Y[1] - CAP_Y[0]:.2f} um")
+
+# Bus lines on met2, and VCAS on met3, where the jumpers and the MIM plates meet it
 print("drawing the bus and the collectors")
 for net in BUS:
     if not bus_reach[net]:
         sys.exit(f"error: bus line {net} joins nothing")
     low, high = min(bus_reach[net]), max(bus_reach[net])
-    box("met2", bus_x[net] - BUS_WIDTH / 2, low - 0.3, bus_x[net] + BUS_WIDTH / 2, high + 0.3)
+    metal = "met3" if net == "VCAS" else "met2"
+    half = 0.3 if net == "VCAS" else BUS_WIDTH / 2
+    box(metal, bus_x[net] - half, low - 0.3, bus_x[net] + half, high + 0.3)
     if net in PORTS:
-        label("met2", net, bus_x[net], (low + high) / 2)
+        label(metal, net, bus_x[net], (low + high) / 2)
 
 # VSS ring on met4 over the dummies, and the N and dump collectors
 ring_left, ring_right = unit_x(-HALF) + 0.5, unit_x(HALF) + UNIT_WIDTH - 0.5
@@ -590,15 +643,15 @@ box("met4", ring_left, bottom_band[0], ring_right, bottom_band[1])
 box("met4", ring_left, top_band[0], ring_right, top_band[1])
 label("met4", "VSS", (ring_left + ring_right) / 2, (bottom_band[0] + bottom_band[1]) / 2)
 active_rows = [row for row in range(-HALF, HALF + 1) if any(roles[(row, c)] == 7 for c in range(-8, 9))]
-collector_low = row_y(min(active_rows)) + N_BAND[0] - 0.5
-collector_high = row_y(max(active_rows)) + DUMP_BAND[1] + 0.5
+collector_low = row_y(min(active_rows)) + min(N_BAND[0], DUMP_BAND[0]) - 0.5
+collector_high = row_y(max(active_rows)) + max(N_BAND[1], DUMP_BAND[1]) + 0.5
 box("met4", N_COLLECTOR, collector_low, N_COLLECTOR + COLLECTOR, collector_high)
-box("met4", DUMP_COLLECTOR, collector_low, DUMP_COLLECTOR + COLLECTOR, max(collector_high + 3.0, logic_top + 1.0) + 1.3)
+box("met4", DUMP_COLLECTOR, collector_low, DUMP_COLLECTOR + COLLECTOR, max(row_y(HALF) + VSS_WIDTH + 0.5, logic_top + 1.0) + 1.3)
 label("met4", "N", N_COLLECTOR + COLLECTOR / 2, (collector_low + collector_high) / 2)
 label("met4", "VDD", DUMP_COLLECTOR + COLLECTOR / 2, (collector_low + collector_high) / 2)
 
 # Join the logic's supplies to the collector and the ring, above the top active row
-y_vdd = max(collector_high + 3.0, logic_top + 1.0)
+y_vdd = max(row_y(HALF) + VSS_WIDTH + 0.5, logic_top + 1.0)
 box("met3", bus_x["VDD"] - 0.2, y_vdd, DUMP_COLLECTOR + COLLECTOR - 0.3, y_vdd + 1.0)
 cut("via2", bus_x["VDD"], y_vdd + 0.5)
 cuts("via3", DUMP_COLLECTOR + 0.3, y_vdd, DUMP_COLLECTOR + COLLECTOR - 0.3, y_vdd + 1.0)

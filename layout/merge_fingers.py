@@ -133,8 +133,11 @@ def schematic_match(devices, model, nets, width, length, count):
     return found[0]
 
 
-def merge(lines, schematic=None):
-    """The merged netlist's lines, and how many instances went in and came out."""
+def merge(lines, schematic=None, smallest=0.0):
+    """The merged netlist's lines, and how many instances went in and came out.
+
+    Wiring capacitors under smallest (in F) are dropped.
+    """
     header, groups, others, footer = [], OrderedDict(), [], []
     inside = False
     top = None
@@ -195,7 +198,10 @@ def merge(lines, schematic=None):
             groups.setdefault(key, []).append(junction)
             continue
         if keyword.startswith("c"):
-            others.append(line)
+            if len(words) < 4:
+                raise NetlistError(f"a capacitor without a value: {line.strip()}")
+            if number(words[3]) >= smallest:
+                others.append(line)
             continue
         raise NetlistError(f"unknown element: {line.strip()}")
     if inside or not footer:
@@ -229,6 +235,7 @@ def main():
     parser.add_argument("source", help="netlist written by signoff extract")
     parser.add_argument("target", help="merged netlist to write")
     parser.add_argument("--schematic", help="hand-written netlist whose device names the merged instances take")
+    parser.add_argument("--smallest", type=float, default=0.0, help="drop wiring capacitors under this value, in F")
     args = parser.parse_args()
     print(f"merging the fingers of {args.source}")
     try:
@@ -237,14 +244,17 @@ def main():
             with open(args.schematic) as handle:
                 schematic = handle.readlines()
         with open(args.source) as handle:
-            lines, read, written = merge(handle.readlines(), schematic)
+            source = handle.readlines()
+        lines, read, written = merge(source, schematic, args.smallest)
     except (OSError, NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)
     with open(args.target, "w") as handle:
         handle.write(f"* merged from {args.source} by layout/merge_fingers.py\n")
         handle.writelines(lines)
-    print(f"{read} instances became {written}, written to {args.target}")
+    kept = sum(1 for line in lines if line[:1].lower() == "c")
+    total = sum(1 for line in source if line[:1].lower() == "c")
+    print(f"{read} instances became {written}, {kept} of {total} wiring capacitors kept, written to {args.target}")
 
 
 if __name__ == "__main__":

@@ -121,3 +121,11 @@ def test_missing_unit_fails():
     lines = [line for line in BITS.read_text().splitlines(keepends=True) if not line.startswith("X1 ")]
     with pytest.raises(NetlistError):
         merge(lines, BITS_SCHEMATIC.read_text().splitlines(keepends=True))
+
+
+def test_small_wiring_capacitors_dropped():
+    print("wiring capacitors under the given value are dropped, the rest kept")
+    lines, _, _ = merge(BITS.read_text().splitlines(keepends=True), smallest=1e-13)
+    assert not any(line.startswith("Cw") for line in lines)
+    lines, _, _ = merge(BITS.read_text().splitlines(keepends=True), smallest=1e-16)
+    assert any(line.startswith("Cw0 N VSS") for line in lines)
