@@ -11,25 +11,25 @@ import sys
 import tomllib
 
 # Simulation level of each bench's figures
-# The drawn cells swap in their extracted netlists wherever a deck instantiates them, so the phase_gen and
-# nonoverlap_mismatch decks, which load the gates with the bridge, and the comparator deck, which takes its bias
-# from the sink's reference diode, run on extracted layout as well.
-BOTH = "extracted bridge and sink"
+# The driver configuration swaps the drawn bridge for its extracted netlist wherever a deck instantiates it, so
+# the phase_gen and nonoverlap_mismatch decks, which load the gates with the bridge, run on it as well. The sink
+# is drawn and signed off extracted on its own, and the driver's benches still simulate its schematic.
+EXTRACTED = "extracted bridge"
 LEVELS = {
-    "pulse": BOTH,
-    "overhead": BOTH,
-    "test_open": BOTH,
-    "test_nominal": BOTH,
-    "clock_loss": BOTH,
-    "vddl_loss": BOTH,
-    "powerup": BOTH,
-    "preset_abort": BOTH,
-    "phase_gen": BOTH,
-    "nonoverlap_mismatch": "extracted bridge",
-    "hfcs_bridge": "extracted bridge",
-    "bridge_switches": "extracted bridge",
-    "dnl": "extracted sink",
-    "comply_comp": "extracted sink",
+    "pulse": EXTRACTED,
+    "overhead": EXTRACTED,
+    "test_open": EXTRACTED,
+    "test_nominal": EXTRACTED,
+    "clock_loss": EXTRACTED,
+    "vddl_loss": EXTRACTED,
+    "powerup": EXTRACTED,
+    "preset_abort": EXTRACTED,
+    "phase_gen": EXTRACTED,
+    "nonoverlap_mismatch": EXTRACTED,
+    "hfcs_bridge": EXTRACTED,
+    "bridge_switches": EXTRACTED,
+    "dnl": "schematic",
+    "comply_comp": "schematic",
     "level_shift": "schematic",
     "model": "model",
     "logic": "RTL in Icarus",

@@ -1,6 +1,5 @@
 * Compliance comparator bench
 .include circuits/ref_mirror.spice
-.include circuits/dac_sink.spice
 .include circuits/comply_comp.spice
 
 .param vdd=3.6 vddl=1.8
@@ -16,8 +15,10 @@ Rreference vdd iref 100meg
 
 * Threshold from the reference mirror, as in the driver
 Xreference vdd 0 iref vb vcas threshold ref_mirror
-* The reference diode sits in the sink, here idle with every bit off
-Xsink vdd 0 vdd vb vcas 0 0 0 0 0 0 0 0 0 0 dac_sink
+* The sink's reference diode and cascode, as drawn in dac_sink, bias the comparator here
+* The whole sink is left out, because its idle bits made this bench seven times slower.
+Xdiode_cascode vb vcas diode_tail 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
+Xdiode diode_tail vb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=7.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=2 mult=2
 Cwire_threshold threshold 0 0.05p
 
 * Strobe, 3 ns pulses at 20 MHz as at both clock edges
