@@ -61,10 +61,11 @@ XSDINV2 SD SDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd
 XREFCAS VB VCAS REFTAIL VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2 mult=2
 XREFDIODE REFTAIL VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=7.5 ad=0.928 as=0.928 pd=6.98 ps=6.98 m=2 mult=2
 
-* Cascode bias decoupling, drawn over the units
+* Cascode bias decoupling, drawn over the units' mirrors and over their lanes
 * Every steering edge charges the cascode gates of a whole side from VCAS, and their wiring in the
 * array about doubles that charge, so VCAS is held here as well as in ref_mirror.
-XCAPVCAS VSS VCAS sky130_fd_pr__cap_mim_m3_1 w=11 l=4.3 m=289 mult=289
+XCAPVCAS1 VSS VCAS sky130_fd_pr__cap_mim_m3_1 w=11 l=4.85 m=289 mult=289
+XCAPVCAS2 VSS VCAS sky130_fd_pr__cap_mim_m3_1 w=11 l=6.9 m=289 mult=289
 
 * Binary-weighted bits
 XBIT0 VDD VSS N VB VCAS B0 SN SD dac_bit units=1 switches=1

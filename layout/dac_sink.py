@@ -59,14 +59,16 @@ LANE_Y = LINE_Y + 3.3
 STUB = {"SELNB": 1.79, "VB": 3.59, "SELDB": 5.39, "GATEN": 8.39, "TAIL": 9.085, "GATED": 9.78}
 SHIELD_X = 11.2
 
-# Cascode bias decoupling: MIM units over the mirrors, capm on VSS and the met3 plate on VCAS.
-# The met4 strap over them stays narrow, since Magic counts met4 over capm as coupling to the plate.
+# Cascode bias decoupling: MIM units over the mirrors and over the lanes, capm on VSS and the met3
+# plate on VCAS. The met4 strap over them stays narrow, since Magic counts met4 over capm as coupling
+# to the plate. The lanes' units reach over the next row's VSS strap, 0.84 um short of its units.
 CAP_X = (0.5, 11.5)
-CAP_Y = (MIRROR_Y + 0.05, LINE_Y - 0.45)
+CAP_Y = (MIRROR_Y + 0.05, LINE_Y + 0.1)
+CAP_LANES = LANE_Y + 2.2
 CAP_STRAP = 1.5
-# The dump strap runs over the lanes, well away from N, since N must carry little capacitance.
+# The dump strap runs over the first lanes, away from N, since N must carry little capacitance.
 N_BAND = (LINE_Y + 1.5, LINE_Y + 1.5 + N_STRAP)
-DUMP_BAND = (LANE_Y + 1.5, LANE_Y + 1.5 + DUMP_STRAP)
+DUMP_BAND = (LANE_Y + 0.2, LANE_Y + 0.2 + DUMP_STRAP)
 
 # Logic rows: trunk pitch and the gaps around each group of devices
 TRUNK_WIDTH = 0.4
@@ -604,22 +606,32 @@ for row in range(-HALF, HALF + 1):
 
 # VCAS decoupling over the inner 17 x 17 units, its plates joined on met3 to the VCAS line
 print("drawing the VCAS decoupling")
-cap_units = 0
+cap_rows = {"mirrors": (CAP_Y[0], CAP_Y[1]), "lanes": (CAP_LANES, ROW_PITCH + CAP_Y[0] - 0.9)}
+cap_units = {name: 0 for name in cap_rows}
 for row in range(-HALF + 1, HALF):
     y0 = row_y(row)
-    plate = (y0 + CAP_Y[0] - 0.14, y0 + CAP_Y[1] + 0.14)
-    # Narrow the plate's lead under the N and dump collectors
-    box("met3", bus_x["VCAS"] - 0.3, plate[0], unit_x(-HALF) - 0.5, plate[0] + 0.6)
-    box("met3", unit_x(-HALF) - 0.5, plate[0], unit_x(HALF - 1) + UNIT_WIDTH, plate[1])
-    bus_reach["VCAS"] += [plate[0] + 0.3, plate[1] - 0.3]
-    middle = y0 + (CAP_Y[0] + CAP_Y[1]) / 2
-    box("met4", unit_x(-HALF) + 0.5, middle - CAP_STRAP / 2, unit_x(HALF) + UNIT_WIDTH - 0.5, middle + CAP_STRAP / 2)
-    for column in range(-HALF + 1, HALF):
-        x0 = unit_x(column)
-        box("capm", x0 + CAP_X[0], y0 + CAP_Y[0], x0 + CAP_X[1], y0 + CAP_Y[1])
-        cuts("via3", x0 + CAP_X[0] + 0.3, middle - CAP_STRAP / 2, x0 + CAP_X[1] - 0.3, middle + CAP_STRAP / 2)
-        cap_units += 1
-print(f"  {cap_units} MIM units of {CAP_X[1] - CAP_X[0]:.2f} x {CAP_Y[1] - CAP_Y[0]:.2f} um")
+    for name, (low, high) in cap_rows.items():
+        plate = (y0 + low - 0.14, y0 + high + 0.14)
+
+        # Narrow each plate's lead under the N and dump collectors. The lanes' plates stay off the
+        # end columns, where the next row's VSS stacks are, and join the next row's plate.
+        box("met3", bus_x["VCAS"] - 0.3, plate[0], unit_x(-HALF) - 0.5, plate[0] + 0.6)
+        if name == "mirrors":
+            box("met3", unit_x(-HALF) - 0.5, plate[0], unit_x(HALF - 1) + UNIT_WIDTH, plate[1])
+        else:
+            box("met3", unit_x(-HALF) - 0.5, plate[0], unit_x(-HALF + 1), plate[0] + 0.6)
+            ceiling_y = plate[1] if row == HALF - 1 else y0 + ROW_PITCH + CAP_Y[0]
+            box("met3", unit_x(-HALF + 1), plate[0], unit_x(HALF - 1) + UNIT_WIDTH, ceiling_y)
+        bus_reach["VCAS"] += [plate[0] + 0.3]
+        middle = y0 + (low + high) / 2
+        box("met4", unit_x(-HALF) + 0.5, middle - CAP_STRAP / 2, unit_x(HALF) + UNIT_WIDTH - 0.5, middle + CAP_STRAP / 2)
+        for column in range(-HALF + 1, HALF):
+            x0 = unit_x(column)
+            box("capm", x0 + CAP_X[0], y0 + low, x0 + CAP_X[1], y0 + high)
+            cuts("via3", x0 + CAP_X[0] + 0.3, middle - CAP_STRAP / 2, x0 + CAP_X[1] - 0.3, middle + CAP_STRAP / 2)
+            cap_units[name] += 1
+for name, (low, high) in cap_rows.items():
+    print(f"  {cap_units[name]} MIM units of {CAP_X[1] - CAP_X[0]:.2f} x {high - low:.2f} um over the {name}")
 
 # Bus lines on met2, and VCAS on met3, where the jumpers and the MIM plates meet it
 print("drawing the bus and the collectors")
