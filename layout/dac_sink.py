@@ -56,7 +56,7 @@ CASCODE_X = 7.5
 KICK_X = (0.2, 3.8)
 GATE_PAD_Y = LINE_Y + 2.8
 LANE_Y = LINE_Y + 3.3
-STUB = {"SELNB": 1.79, "VB": 3.59, "SELDB": 5.39, "GATEN": 8.39, "TAIL": 9.085, "GATED": 9.78}
+STUB = {"SELNB": 0.6, "VB": 3.59, "SELDB": 6.5, "GATEN": 8.39, "TAIL": 9.085, "GATED": 9.78}
 SHIELD_X = 11.2
 
 # Cascode bias decoupling: MIM units over the mirrors and over the lanes, capm on VSS and the met3
@@ -445,7 +445,7 @@ def mirror(x0, y0):
     return centers
 
 
-def line_device(x0, y0, gates):
+def line_device(x0, y0, gates, mcon=True):
     """A w = 2 device in the cascode line with fingers of the given lengths; return its strip centres."""
     right = x0 + sum(gates) + (len(gates) + 1) * SD
     box("diff", x0, y0 + LINE_Y, right, y0 + LINE_Y + 2.0)
@@ -456,7 +456,8 @@ def line_device(x0, y0, gates):
         centers.append(center)
         cuts("licon", center - 0.085, y0 + LINE_Y + 0.12, center + 0.085, y0 + LINE_Y + 1.88, margin=0.0)
         box("li", center - 0.165, y0 + LINE_Y + 0.12, center + 0.165, y0 + LINE_Y + 1.88)
-        cuts("mcon", center - 0.085, y0 + LINE_Y + 0.2, center + 0.085, y0 + LINE_Y + 1.8, margin=0.0)
+        if mcon:
+            cuts("mcon", center - 0.085, y0 + LINE_Y + 0.2, center + 0.085, y0 + LINE_Y + 1.8, margin=0.0)
         if length:
             x += SD + length
     return centers
@@ -500,14 +501,19 @@ def unit(role, x0, y0):
     cut("via1", x0 + STUB["VB"], gate_y)
 
     # Kick-cancel devices, each with both diffusions on its select line
+    # Their strips are joined on li above the gate, with no met1 beside it: met1 there added about
+    # a third to the select lines' coupling onto VB, which the enable edge does not cancel.
     for side, x_kick in zip(("SELNB", "SELDB"), KICK_X):
-        strips = line_device(x0 + x_kick, y0, [2.4])
+        strips = line_device(x0 + x_kick, y0, [2.4], mcon=False)
         box("poly", x0 + x_kick + SD, y0 + BAR_Y[0], x0 + x_kick + SD + 2.4, y0 + LINE_Y + 2.2)
         for strip in strips:
-            box("met1", strip - 0.145, y0 + LINE_Y + 0.05, strip + 0.145, y0 + LINE_Y + 2.6)
-        box("met1", strips[0] - 0.145, y0 + LINE_Y + 2.3, strips[1] + 0.145, y0 + LINE_Y + 2.6)
-        cut("via1", x0 + STUB[side], y0 + LINE_Y + 2.45)
-        stubs.append((side, x0 + STUB[side], y0 + LINE_Y + 2.45))
+            box("li", strip - 0.165, y0 + LINE_Y + 0.12, strip + 0.165, y0 + LINE_Y + 2.7)
+        box("li", strips[0] - 0.165, y0 + LINE_Y + 2.37, strips[1] + 0.165, y0 + LINE_Y + 2.7)
+        x_stub = x0 + STUB[side]
+        cut("mcon", x_stub, y0 + LINE_Y + 2.535)
+        box("met1", x_stub - 0.16, y0 + LINE_Y + 2.375, x_stub + 0.16, y0 + LINE_Y + 2.695)
+        cut("via1", x_stub, y0 + LINE_Y + 2.535)
+        stubs.append((side, x_stub, y0 + LINE_Y + 2.535))
 
     # Cascode pair: N on the left, the tail in the middle and the dump (VDD) on the right
     strips = line_device(x0 + CASCODE_X, y0, [1.0, 1.0])
