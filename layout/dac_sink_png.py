@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "build" / "layout" / "dac_sink.gds"
 PICTURE = ROOT / "doc" / "dac_sink_layout.png"
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
-SIZE = 800
+SIZE = 760
 NOTE = "Made by layout/dac_sink_png.py from build/layout/dac_sink.gds."
 
 # Draw the top cell with the kit's colours
