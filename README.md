@@ -23,6 +23,10 @@ The analog blocks run from VDD (3.0 to 5.5 V) on 5 V devices of the PDK. A small
 
 The bridge is drawn (`layout/hfcs_bridge.py`) and signed off extracted. Its picture is `doc/hfcs_bridge_layout.png`.
 
+## Status of this commit
+
+The hold between phases (RP, S2, S3 and S4 closed, with the junction rows junction_forward and junction_forward_chopping), the model's switches measured alone with its N and swing agreement rows, the bridge's current paths and LEF view, and the drawn sink with its own configuration (`signoff/sink.toml`, DRC, LVS, LEF and the carry DNL on the extracted sink) were added after the CI run that the results below name. The CI run of commit 6835659, which also simulated the extracted sink in every driver bench, ended with SIGNOFF PASS for the bridge and the sink and SIGNOFF FAIL for the driver (load_flatness 11.90% and three model rows at ff_hot, 212 CPU-minutes), so the driver benches now simulate the sink's schematic again, which `signoff/pending` lists. No CI run of this commit is recorded yet, and the tables below still give the run of commit 0914396.
+
 ## Results
 
 Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 0914396 with an empty HOME, which ended with `SIGNOFF PASS` for both the bridge and the driver. The driver's benches simulate every analog block as transistors from its schematic, except the bridge, which is its extracted layout (Magic, capacitance only, parallel fingers merged). The controller runs as RTL in Icarus inside ngspice. The drift rows come from the real-number model, whose parameters the model bench measures on the blocks at the same corner. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). The datasheet (`doc/datasheet.rst`) has every row at every corner from the same run.
