@@ -234,3 +234,79 @@ the README names. The others come from the review runs in ``doc/review_runs.rst`
        joins N to P1 or P2.
      - pulse bench junction_forward_v on the extracted bridge at every corner.
        Met: under 0.1 mV at every corner.
+
+Review of the built driver
+--------------------------
+
+The built driver was read again with every row met and the bridge extracted, and
+the revised plan went through one more review by reading and arithmetic. The
+figures below come from ``signoff sim`` design runs of the named benches at tt,
+ss_cold and ff_hot on commit 22e5ff5 and its successors (design notes), and from
+the CI run of commit 6835659, as each entry says. No CI run of the current
+commit is recorded yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R22
+     - X and N floated between phases, N up to 0.6 V over VDD at ff_hot.
+     - serious
+     - The hold: RP, S2, S3 and S4 closed with the sink in its dump, decoded in
+       the mode register. A phase ends on S2 alone, RP closes as the low side
+       opens, and S3 and S4 close a cycle later, after both low sides are open.
+     - rows junction_forward and junction_forward_chopping (pulse bench),
+       phase_end_order, phase_end_n_held and forced_discharge_hold (phase_gen
+       bench). Design runs: 0.082, 0.077 and 0.094 V outside chopping and
+       0.022, 0.010 and 0.040 V while chopping (tt, ss_cold, ff_hot); phase_gen
+       rows met at all three corners.
+   * - R23
+     - The model took S3 and S4 in parallel, at half their resistance.
+     - minor
+     - Each switch measured alone.
+     - rows model_n_agreement and model_swing_agreement (model bench), met at
+       every corner in the model branch's runs (23.7 to 30.5 mV, 0.36 to
+       0.81%), before the hold was merged.
+   * - R24
+     - One via4 carried each capacitor's whole current.
+     - serious
+     - Via arrays and widths sized for each path's ff_hot current.
+     - current table in the design notes (section Current paths in the
+       bridge); bridge DRC, LVS and lef check, SIGNOFF PASS in the CI run of
+       6835659.
+   * - R25
+     - A tail net a unit would leave 765 unmerged devices.
+     - serious
+     - Each unit's tail strapped to its bit's tail net.
+     - LVS of the sink, SIGNOFF PASS in the CI run of 6835659. Open: with the
+       extracted sink the driver's sign-off took 212 CPU-minutes there
+       (signoff/pending).
+   * - R26
+     - msb_short_unit would not reach the extracted sink, and strap drops are
+       invisible to an operating point.
+     - serious
+     - The fault patches the layout script too, and the script prints the
+       strap-drop carry DNL.
+     - planted fault in the driver configuration; layout script's figure
+       -0.0004 LSB against 0.05.
+   * - R27
+     - The single-fault criterion.
+     - serious
+     - Taken up with the single-fault cases.
+     - not built yet.
+   * - R28
+     - The junction row let R21's case through and left out X against the pins.
+     - serious
+     - Peak forward bias at every instant, 0.3 V chopping and 0.2 V elsewhere.
+     - rows junction_forward, junction_forward_chopping and hold_x_pin (model,
+       about 150 mV after a 150 us phase).
+   * - R29
+     - Eight channels on a shared return.
+     - minor
+     - A series demultiplexer when the channels are built.
+     - none until the eight channels are asked for.
