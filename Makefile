@@ -38,7 +38,7 @@ $(VENV)/.done: requirements.txt
 layout: build/layout/hfcs_bridge.gds build/layout/hfcs_bridge_merged.spice build/layout/hfcs_bridge.lef \
 	build/layout/dac_sink.gds build/layout/dac_sink_merged.spice build/layout/dac_sink.lef
 
-build/layout/hfcs_bridge.gds: layout/hfcs_bridge.py
+build/layout/hfcs_bridge.gds: layout/hfcs_bridge.py layout/drawing.py
 	$(PYTHON_EXE) layout/hfcs_bridge.py
 
 build/layout/dac_sink.gds: layout/dac_sink.py
@@ -59,8 +59,8 @@ build/layout/%.lef: build/layout/%.gds layout/write_lef.sh
 
 # layout pictures for the docs, committed
 layout-png: build/layout/hfcs_bridge.gds build/layout/dac_sink.gds
-	$(PYTHON_EXE) layout/hfcs_bridge_png.py
-	$(PYTHON_EXE) layout/dac_sink_png.py
+	$(PYTHON_EXE) layout/picture.py hfcs_bridge
+	$(PYTHON_EXE) layout/picture.py dac_sink
 
 test: venv
 	$(PYTHON) -m pytest -q tests

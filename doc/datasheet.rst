@@ -198,7 +198,7 @@ corner.
 
 .. image:: dnl_carry.png
 
-The drawn bridge, drawn by ``layout/hfcs_bridge_png.py`` from the layout
+The drawn bridge, pictured by ``layout/picture.py`` from the layout
 script's GDS: the two blocking capacitors as interleaved MIM rows with a
 dummy ring, and the switches along one edge.
 

@@ -126,7 +126,7 @@ The same sign-off on commit bdb008d, a row fewer, took 81 CPU-minutes, so the su
 | rtl | the controller in SystemVerilog |
 | model | the real-number model of the driver in SystemVerilog |
 | flow | the controller's OpenROAD flow script, its configuration, constraints and report script |
-| layout | the bridge's klayout.db script, its picture script, and the finger merge of its extracted netlist |
+| layout | the klayout.db scripts of the bridge and the sink, the drawing primitives, the picture script, the finger merge of the extracted netlists and the LEF script |
 | benches | ngspice decks, and `review.toml` for the review runs |
 | analysis | measurement scripts, the model and controller bench commands, and the datasheet's table and plot scripts |
 | tests | tests of the scripts, their inputs in tests/cases, and planted faults in tests/faults |
