@@ -20,6 +20,15 @@ LSB_MA = 3.922e-3
 MIN_SAMPLES = 5
 # S1 opens 1 to 2 ns before the low side closes at a phase's first edge.
 FIRST_EDGE_LEAD = 5e-9
+BIAS_COLUMNS = ["v(xdut.vcas)", "v(xdut.steer)", "v(xdut.s1)", "v(xdut.lss)", "v(xdut.lsr)", "v(e_ret)", "v(load_mid)"]
+BIAS_DELAY = 200e-9
+BIAS_REFERENCE = 50e-9
+MIN_PERIODS = 3
+# The first chopping edge is a rising edge of S1, so a period starts exactly BIAS_DELAY after it and is kept
+# whatever the edges' jitter.
+BIAS_EDGE_SLACK = 2e-9
+# A period between S1's rising edges more than this far from the clock period means a missed or extra edge.
+PERIOD_TOLERANCE = 0.2
 
 
 def junctions(table, vdd):
@@ -75,10 +84,11 @@ def junction_figures(table, vdd):
     return result, where
 
 
-def phase_windows(table, vdd):
+def phase_windows(table, vdd, shortest=SHORTEST_PHASE):
     """The cathodic and the anodic window, each from its low side closing to the sink's release.
 
     STEER rises one cycle before the low side in the pre-set, so a window starts where both are high.
+    STEER pulses shorter than shortest are counted as glitches.
     """
     time = table["time"]
     steering = high_windows(time, table["v(xdut.steer)"], vdd / 2)
@@ -88,15 +98,102 @@ def phase_windows(table, vdd):
         for low_start, low_end in high_windows(time, table[gate], vdd / 2):
             for steer_start, steer_end in steering:
                 start, end = max(low_start, steer_start), min(low_end, steer_end)
-                if end - start >= SHORTEST_PHASE:
+                if end - start >= shortest:
                     found.append((start, end))
         if len(found) != 1:
             raise MeasurementError(f"expected one {kind} window, found {len(found)}")
         windows[kind] = found[0]
     if not windows["cathodic"][1] < windows["anodic"][0]:
         raise MeasurementError("the anodic window comes before the cathodic one")
-    glitches = sum(1 for start, end in steering if end - start < SHORTEST_PHASE)
+    glitches = sum(1 for start, end in steering if end - start < shortest)
     return windows, glitches
+
+
+def preset_start(table, vdd, start):
+    """STEER's last rising edge at or before a phase window's start, where its pre-set begins."""
+    rises = crossings(table["time"], table["v(xdut.steer)"], vdd / 2, +1)
+    earlier = rises[rises <= start]
+    if not len(earlier):
+        raise MeasurementError(f"no STEER rising edge before the window at {start * 1e6:.4f} us")
+    return float(earlier[-1])
+
+
+def first_chopping_edge(table, vdd, start, end):
+    """The first edge of S1 in a phase window, which opens just before the low side closes."""
+    time, s1 = table["time"], table["v(xdut.s1)"]
+    edges = np.sort(np.concatenate([crossings(time, s1, vdd / 2, direction) for direction in (+1, -1)]))
+    inside = edges[(edges >= start - FIRST_EDGE_LEAD) & (edges < end)]
+    if not len(inside):
+        raise MeasurementError(f"no S1 edge in the window from {start * 1e6:.4f} us")
+    return float(inside[0])
+
+
+def vcas_shift(table, vdd, windows):
+    """Largest move of VCAS in mV from BIAS_DELAY after each phase's first edge to its end, against its mean
+    over BIAS_REFERENCE before the phase's pre-set, worst of both phases, with where it was found."""
+    time, vcas = table["time"], table["v(xdut.vcas)"]
+    worst, found = -1.0, ""
+    for kind in ("cathodic", "anodic"):
+        start, end = windows[kind]
+        preset = preset_start(table, vdd, start)
+        before = mean_over(time, vcas, preset - BIAS_REFERENCE, preset)
+        inside = (time > first_chopping_edge(table, vdd, start, end) + BIAS_DELAY) & (time <= end)
+        if np.count_nonzero(inside) < MIN_SAMPLES:
+            raise MeasurementError(f"too few samples of VCAS in the {kind} window")
+
+        # take the largest move in this phase
+        shift = np.where(inside, np.abs(vcas - before), -np.inf)
+        index = int(np.argmax(shift))
+        if shift[index] > worst:
+            worst = float(shift[index])
+            found = (f"{kind} at {time[index] * 1e6:.4f} us, {vcas[index]:.4f} V against {before:.4f} V "
+                     f"before the pre-set at {preset * 1e6:.4f} us")
+    return worst * 1e3, found
+
+
+def period_means(time, current, rises):
+    """Mean current of each period between consecutive rising edges."""
+    return np.array([mean_over(time, current, first, second) for first, second in zip(rises[:-1], rises[1:])])
+
+
+def period_current(table, vdd, current, windows):
+    """Largest deviation in % of the load current averaged over one clock period from its mean over all
+    whole periods, S1 rising edge to rising edge, from BIAS_DELAY after each phase's first edge to its end,
+    worst of both phases, with where it was found."""
+    time = table["time"]
+    rises = crossings(time, table["v(xdut.s1)"], vdd / 2, +1)
+    worst, found = -1.0, ""
+    for kind in ("cathodic", "anodic"):
+        start, end = windows[kind]
+        begin = first_chopping_edge(table, vdd, start, end) + BIAS_DELAY
+        edges = rises[(rises >= begin - BIAS_EDGE_SLACK) & (rises <= end)]
+        if len(edges) < MIN_PERIODS + 1:
+            raise MeasurementError(f"only {max(len(edges) - 1, 0)} whole periods in the {kind} window")
+        lengths = np.diff(edges)
+        if np.any(np.abs(lengths - CLOCK_PERIOD) > PERIOD_TOLERANCE * CLOCK_PERIOD):
+            raise MeasurementError(f"a period of S1 in the {kind} window is not one clock period")
+
+        # compare each period with the phase's mean
+        means = period_means(time, current, edges)
+        phase = mean_over(time, current, edges[0], edges[-1])
+        if not abs(phase) > 0:
+            raise MeasurementError(f"no load current in the {kind} window")
+        deviation = np.abs(means - phase) / abs(phase) * 100
+        index = int(np.argmax(deviation))
+        if deviation[index] > worst:
+            worst = float(deviation[index])
+            found = (f"{kind}, period from {edges[index] * 1e6:.4f} us of {len(means)}, "
+                     f"{means[index] * 1e3:.5f} mA against {phase * 1e3:.5f} mA")
+    return worst, found
+
+
+def bias_figures(table, vdd, windows, load_ohm):
+    """VCAS shift and per-period current of both phases, with where each worst was found."""
+    current = (table["v(e_ret)"] - table["v(load_mid)"]) / load_ohm
+    shift, shift_found = vcas_shift(table, vdd, windows)
+    deviation, deviation_found = period_current(table, vdd, current, windows)
+    result = {"vcas_shift_mv": shift, "period_current_pct": deviation}
+    return result, {"vcas_shift_mv": shift_found, "period_current_pct": deviation_found}
 
 
 def flatness(time, current, start, end, edges, setting):
@@ -164,6 +261,12 @@ def figures(table, vdd, load_ohm, setting_ma):
         values = table[f"v(xdut.{name})"]
         reference = np.median(values[inside])
         result[f"{name}_excursion_mv"] = float(np.max(np.abs(values[inside] - reference)) * 1e3)
+
+    # judge the bias under steering after each phase's first edge
+    bias, where = bias_figures(table, vdd, windows, load_ohm)
+    result.update(bias)
+    for figure, found in where.items():
+        print(f"{figure}: {found}")
     return result
 
 

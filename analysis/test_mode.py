@@ -3,9 +3,12 @@
 import argparse
 import os
 
-from analysis.waveform import MeasurementError, crossings, main_guard, read_table, report
+from analysis import pulse
+from analysis.waveform import MeasurementError, crossings, main_guard, read_table, report, spice_number
 
 COLUMNS = ["v(clk)", "v(test)", "v(test_open)", "v(test_done)"]
+# The test's bursts run 8 cycles, so its phase windows are about 0.8 us long.
+SHORTEST_BURST = 5 * pulse.CLOCK_PERIOD
 
 
 def edges(table, name, level):
@@ -36,20 +39,46 @@ def false_flags(table, vddl):
     return float(len(edges(table, "v(test_open)", vddl / 2)))
 
 
+def burst_bias(table, vdd, load_ohm):
+    """VCAS shift and per-period current of the test's two bursts, as the pulse bench measures its phases."""
+    windows, _ = pulse.phase_windows(table, vdd, shortest=SHORTEST_BURST)
+    result, where = pulse.bias_figures(table, vdd, windows, load_ohm)
+    for figure, found in where.items():
+        print(f"{figure}: {found}")
+    return result
+
+
+def supply(option, name):
+    value = option if option is not None else float(os.environ.get(f"SIGNOFF_{name.upper()}", "nan"))
+    if not value > 0:
+        raise MeasurementError(f"no {name} voltage: give --{name} or set SIGNOFF_{name.upper()}")
+    return value
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("figure", choices=["flag_cycles", "false_flags"])
+    parser.add_argument("figure", choices=["flag_cycles", "false_flags"],
+                        help="false_flags, for a load that must pass, also prints the bias figures of both bursts")
     parser.add_argument("table", nargs="?", help="wrdata table; default test_mode.txt in $SIGNOFF_DIR")
     parser.add_argument("--vddl", type=float, default=None, help="logic supply in V; default $SIGNOFF_VDDL")
+    parser.add_argument("--vdd", type=float, default=None, help="supply in V; default $SIGNOFF_VDD")
+    parser.add_argument("--load-ohm", type=float, default=None, help="load in Ohm; default $SIGNOFF_RLOAD, else 1k")
     args = parser.parse_args()
     path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "test_mode.txt")
-    vddl = args.vddl if args.vddl is not None else float(os.environ.get("SIGNOFF_VDDL", "nan"))
-    if not vddl > 0:
-        raise MeasurementError("no logic supply voltage: give --vddl or set SIGNOFF_VDDL")
+    vddl = supply(args.vddl, "vddl")
     print(f"reading {path}")
-    table = read_table(path, COLUMNS)
-    function = flag_cycles if args.figure == "flag_cycles" else false_flags
-    report({args.figure: function(table, vddl)})
+    if args.figure == "flag_cycles":
+        report({"flag_cycles": flag_cycles(read_table(path, COLUMNS), vddl)})
+        return
+
+    # measure the bursts on a load that must pass
+    vdd = supply(args.vdd, "vdd")
+    load_ohm = args.load_ohm if args.load_ohm is not None else spice_number(os.environ.get("SIGNOFF_RLOAD", "1k"))
+    if not load_ohm > 0:
+        raise MeasurementError(f"load of {load_ohm} Ohm is not positive")
+    table = read_table(path, COLUMNS + pulse.BIAS_COLUMNS)
+    report({"false_flags": false_flags(table, vddl)})
+    report(burst_bias(table, vdd, load_ohm))
 
 
 if __name__ == "__main__":

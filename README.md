@@ -76,9 +76,9 @@ The datasheet (`doc/datasheet.rst`) describes the pins, the operating conditions
 
 | Bench | Circuit | Figures |
 |---|---|---|
-| pulse | whole driver from a long discharge, code 255, 10 us cathodic, 2 us interphase, 10 us anodic, 1 kOhm and 1 uF with 1 pF per pin | cathodic_ma, anodic_ma, cap_swing_v, flatness_pct (flatness_first_pct and flatness_chop_pct apart), junction_forward_v, overhead_ua, vb_excursion_mv, vcas_excursion_mv |
+| pulse | whole driver from a long discharge, code 255, 10 us cathodic, 2 us interphase, 10 us anodic, 1 kOhm and 1 uF with 1 pF per pin | cathodic_ma, anodic_ma, cap_swing_v, flatness_pct (flatness_first_pct and flatness_chop_pct apart), junction_forward_v, overhead_ua, vb_excursion_mv, vcas_excursion_mv, vcas_shift_mv, period_current_pct |
 | overhead | whole driver chopping for 2 us at code 1 | overhead_ua |
-| test_open, test_nominal | whole driver in test mode on 100 kOhm or 1 kOhm with 1 uF | flag_cycles, false_flags |
+| test_open, test_nominal | whole driver in test mode on 100 kOhm or 1 kOhm with 1 uF | flag_cycles, false_flags (with vcas_shift_mv and period_current_pct of the nominal load's bursts) |
 | clock_loss, vddl_loss | whole driver with the clock or VDDL lost 1 us into a cathodic phase | shorted_after_ns |
 | preset_abort | whole driver with a cathodic request withdrawn in its pre-set | n_lowest_v, vb_kick_mv, electrode_charge_pc |
 | powerup | whole driver while VDD rises from 0 in 2 us, VDDL and CLK absent | powerup_ramp_discharge, electrode_charge_pc |
