@@ -41,7 +41,7 @@ layout: build/layout/hfcs_bridge.gds build/layout/hfcs_bridge_merged.spice build
 build/layout/hfcs_bridge.gds: layout/hfcs_bridge.py layout/drawing.py
 	$(PYTHON_EXE) layout/hfcs_bridge.py
 
-build/layout/dac_sink.gds: layout/dac_sink.py
+build/layout/dac_sink.gds: layout/dac_sink.py layout/drawing.py circuits/dac_sink.spice
 	$(PYTHON_EXE) layout/dac_sink.py
 
 build/layout/hfcs_bridge_merged.spice: build/layout/hfcs_bridge.gds layout/merge_fingers.py circuits/hfcs_bridge.spice

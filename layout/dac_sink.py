@@ -4,30 +4,14 @@ import re
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import numpy as np
+
+from drawing import Canvas, grid
 
 ROOT = Path(__file__).resolve().parents[1]
 OUTPUT = ROOT / "build" / "layout" / "dac_sink.gds"
 TECH_LEF = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "techlef"
             / "sky130_fd_sc_hd__nom.tlef")
-
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
-    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
-    "hvi": (75, 20), "hvntm": (125, 20), "nsdm": (93, 44), "psdm": (94, 20), "capm": (89, 44),
-    "met2.label": (69, 5), "met3.label": (70, 5), "met4.label": (71, 5),
-}
-
-# Cuts: size, spacing, enclosure by the metal below and above
-CUTS = {
-    "licon": (0.17, 0.17, 0.0, 0.0),
-    "mcon": (0.17, 0.19, 0.0, 0.06),
-    "via1": (0.15, 0.17, 0.085, 0.085),
-    "via2": (0.2, 0.2, 0.085, 0.085),
-    "via3": (0.2, 0.2, 0.09, 0.09),
-}
 
 # Array: 17 x 17 units inside a ring of dummies, rows and columns numbered from the centre
 HALF = 9
@@ -51,24 +35,33 @@ SD = 0.39
 TAP_Y = (VSS_WIDTH / 2 - 0.225, VSS_WIDTH / 2 + 0.225)
 MIRROR_Y = VSS_WIDTH + 0.45
 BAR_Y = (MIRROR_Y + 3.7, MIRROR_Y + 4.3)
-LINE_Y = MIRROR_Y + 4.8             # cascodes and kick cancellation
-CASCODE_X = 7.5
-KICK_X = (0.2, 3.8)
+LINE_Y = MIRROR_Y + 4.8             # cascode and steering switches
+CASCODE_X = 7.5                     # the reference's cascode
 GATE_PAD_Y = LINE_Y + 2.8
 LANE_Y = LINE_Y + 3.3
-STUB = {"SELNB": 0.6, "VB": 3.59, "SELDB": 6.5, "GATEN": 8.39, "TAIL": 9.085, "GATED": 9.78}
-SHIELD_X = 11.2
+STUB = {"VB": 3.59, "SELD": 7.25, "CD": 7.695, "VCAS": 8.39, "TAIL": 9.085, "SELN": 10.92}
+VB_STRAP = (BAR_Y[1] + 0.05, BAR_Y[1] + 0.31)
+
+# Steering line, left to right: the dump, SELD, the cascode's drain, two cascode fingers on VCAS around the
+# tail, the drain again, SELN and N. Its tail strip sits over the mirror's drain.
+LINE_X = 6.61
+LINE_WIDTH = 1.0
+LINE_GATES = [("SELD", 0.5), ("VCAS", 1.0), ("VCAS", 1.0), ("SELN", 0.5)]
+LINE_STRIPS = ["VDD", "CD", "TAIL", "CD", "N"]
+CD_BAR = (LINE_Y + 1.05, LINE_Y + 1.38)
+VCAS_BAR = (LINE_Y + 1.6, LINE_Y + 2.0)
 
 # Cascode bias decoupling: MIM units over the mirrors and over the lanes, capm on VSS and the met3
 # plate on VCAS. The met4 strap over them stays narrow, since Magic counts met4 over capm as coupling
 # to the plate. The lanes' units reach over the next row's VSS strap, 0.84 um short of its units.
 CAP_X = (0.5, 11.5)
 CAP_Y = (MIRROR_Y + 0.05, LINE_Y + 0.1)
-CAP_LANES = LANE_Y + 2.2
+CAP_LANES = LANE_Y + 3.0
 CAP_STRAP = 1.5
-# The dump strap runs over the first lanes, away from N, since N must carry little capacitance.
+# The dump strap runs over the lanes just above the cascodes' drain lanes, since they follow N,
+# and 1.35 um below the lanes' MIM units (the kit's least spacing from capm to other met3 is 1.34 um).
 N_BAND = (LINE_Y + 1.5, LINE_Y + 1.5 + N_STRAP)
-DUMP_BAND = (LANE_Y + 0.2, LANE_Y + 0.2 + DUMP_STRAP)
+DUMP_BAND = (LANE_Y + 1.05, LANE_Y + 1.05 + DUMP_STRAP)
 
 # Logic rows: trunk pitch and the gaps around each group of devices
 TRUNK_WIDTH = 0.4
@@ -81,49 +74,8 @@ WELL_MARGIN = 0.4
 BUS_PITCH = 0.6
 BUS_WIDTH = 0.3
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("dac_sink")
-layer_index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-
-
-def grid(value):
-    return round(value * 200) / 200
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, x1 = sorted((grid(x0), grid(x1)))
-    y0, y1 = sorted((grid(y0), grid(y1)))
-    top.shapes(layer_index[layer]).insert(db.DBox(x0, y0, x1, y1))
-    return (x0, y0, x1, y1)
-
-
-def label(layer, text, x, y):
-    top.shapes(layer_index[layer + ".label"]).insert(db.DText(text, db.DTrans(db.DVector(grid(x), grid(y)))))
-
-
-def cuts(layer, x0, y0, x1, y1, margin=None):
-    """Fill a rectangle with a centred array of cuts."""
-    size, space, below, above = CUTS[layer]
-    margin = max(below, above) if margin is None else margin
-    pitch = size + space
-    x0, x1 = sorted((x0, x1))
-    y0, y1 = sorted((y0, y1))
-    columns = max(1, int((x1 - x0 - 2 * margin - size) / pitch + 1e-6) + 1)
-    rows = max(1, int((y1 - y0 - 2 * margin - size) / pitch + 1e-6) + 1)
-    left = grid((x0 + x1 - (columns - 1) * pitch - size) / 2)
-    bottom = grid((y0 + y1 - (rows - 1) * pitch - size) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x = grid(left + column * pitch)
-            y = grid(bottom + row * pitch)
-            box(layer, x, y, x + size, y + size)
-    return columns * rows
-
-
-def cut(layer, x, y):
-    half = CUTS[layer][0] / 2
-    box(layer, x - half, y - half, x + half, y + half)
+canvas = Canvas("dac_sink")
+box, label, cuts, cut = canvas.box, canvas.label, canvas.cuts, canvas.cut
 
 
 def via_pad(x, y):
@@ -185,22 +137,36 @@ def place():
     return roles
 
 
-def schematic_units():
-    """Units of each bit as the schematic gives them."""
-    units = {}
-    for line in (ROOT / "circuits" / "dac_sink.spice").read_text().splitlines():
-        found = re.match(r"XBIT(\d)\s.*\sdac_bit\s.*units=(\d+)", line)
-        if found:
-            units[int(found.group(1))] = int(found.group(2))
-    return units
+def schematic_bits():
+    """Each bit's parameters as the schematic's instance line and dac_bit's defaults give them."""
+    text = (ROOT / "circuits" / "dac_sink.spice").read_text()
+    header = re.search(r"^\.subckt dac_bit .*$", text, re.MULTILINE).group(0)
+    defaults = {name: float(value) for name, value in re.findall(r"(\w+)=([\d.]+)", header)}
+    found = {}
+    for line in text.splitlines():
+        matched = re.match(r"XBIT(\d)\s.*\sdac_bit\s(.*)$", line)
+        if matched:
+            values = dict(defaults)
+            values.update({name: float(value) for name, value in re.findall(r"(\w+)=([\d.]+)", matched.group(2))})
+            for name in ("units", "switches", "kf", "cf"):
+                values[name] = int(values[name])
+            found[int(matched.group(1))] = values
+    return found
+
+
+def schematic_capacitors():
+    """Width and length of each VCAS decoupling unit in the schematic, by instance."""
+    text = (ROOT / "circuits" / "dac_sink.spice").read_text()
+    return {name: (float(width), float(length))
+            for name, width, length in re.findall(r"^(XCAPVCAS\d) .* w=([\d.]+) l=([\d.]+)", text, re.MULTILINE)}
 
 
 roles = place()
-units = schematic_units()
+bits = schematic_bits()
 counts = {bit: sum(1 for role in roles.values() if role == bit) for bit in range(8)}
 for bit in range(8):
-    if counts[bit] != units.get(bit):
-        sys.exit(f"error: bit {bit} has {counts[bit]} units, and the schematic {units.get(bit)}")
+    if bit not in bits or counts[bit] != bits[bit]["units"]:
+        sys.exit(f"error: bit {bit} has {counts[bit]} units, and the schematic {bits.get(bit, {}).get('units')}")
 print(f"placed {sum(counts.values())} units, 2 reference units and "
       f"{sum(1 for role in roles.values() if role == 'dummy')} dummies in a {2 * HALF + 1} x {2 * HALF + 1} array")
 
@@ -209,18 +175,17 @@ def lanes_of(row):
     """Channel lanes of one row, bottom up, with None for an empty lane."""
     bits = sorted({role for (r, _), role in roles.items() if r == row and isinstance(role, int)})
     if any(role == "ref" for (r, _), role in roles.items() if r == row):
-        return ["REFTAIL", "VCAS", "SHIELD", "VB"]
+        return ["REFTAIL", "VCAS"]
     if not bits:
         return []
 
-    # Keep each cascode gate lane between lanes that move with it when the bits steer, not against it:
-    # its own tail, and the select lines of the dump side, which rise as the N side's gates do.
-    # VB goes last, between a VSS shield lane and the next row's VSS strap, since a select line
-    # beside it would add to the kick-cancel capacitors of one side only.
-    names = []
+    # The cascodes' drains follow N while the bits steer into it, so their lanes come first, together and
+    # below the MIM plates, where only the stubs of VCAS and the select lines cross them. Each bit's select
+    # lines run side by side, since they swing the supply in opposite directions when the bit steers.
+    names = [f"CD{bit}" for bit in bits] + ["SPACE", "VCAS"] + [f"TAIL{bit}" for bit in bits]
     for bit in bits:
-        names += [f"GATEN{bit}", f"TAIL{bit}", f"GATED{bit}", f"SELNB{bit}", f"SELDB{bit}"]
-    return names + ["SHIELD", "VB"]
+        names += [f"SELN{bit}", f"SELD{bit}"]
+    return names
 
 
 LANES = max(len(lanes_of(row)) for row in range(-HALF, HALF + 1))
@@ -317,12 +282,14 @@ def logic_group(devices, x0, y0, kind):
 
 
 def logic_row(devices, x0, y0):
-    """A row of nfets then pfets with trunks above; return stubs, trunk heights and the row's top."""
+    """A row of nfets then any pfets with trunks above; return stubs, trunk heights and the row's top."""
     nfets = [device for device in devices if device[1] == "n"]
     pfets = [device for device in devices if device[1] == "p"]
-    stubs, right, top_n = logic_group(nfets, x0, y0, "n")
-    more, right, top_p = logic_group(pfets, right + 2.5, y0, "p")
-    stubs += more
+    stubs, right, top_p = logic_group(nfets, x0, y0, "n")
+    top_n = top_p
+    if pfets:
+        more, right, top_p = logic_group(pfets, right + 2.5, y0, "p")
+        stubs += more
     channel = max(top_n, top_p) + WELL_MARGIN + 1.0
     nets = []
     for net, _, _ in stubs:
@@ -336,22 +303,33 @@ def logic_row(devices, x0, y0):
     return trunk_y, spans, right, channel + len(nets) * TRUNK_PITCH
 
 
-def bit_devices(bit, switches, side):
-    """One side (N or the dump, D) of a bit's steering, as in dac_bit."""
+def bit_devices(bit, side):
+    """One side (N or the dump, D) of a bit's steering as in dac_bit, the dump side with the bit's enable
+    and its kick cancellation."""
     select = "SN" if side == "N" else "SD"
-    sel_b, mid, sel, gate = f"SEL{side}B{bit}", f"MID{side}{bit}", f"SEL{side}{bit}", f"GATE{side}{bit}"
+    sel_b, mid, sel = f"SEL{side}B{bit}", f"MID{side}{bit}", f"SEL{side}{bit}"
     code = f"B{bit}"
-    return [
+    bit_size = bits[bit]
+    switches = bit_size["switches"]
+    devices = [
         (f"XNAND{side}1", "n", switches, 1, 0.5, sel_b, code, mid, "VSS"),
         (f"XNAND{side}2", "n", switches, 1, 0.5, mid, select, "VSS", "VSS"),
-        (f"XINV{side}1", "n", 1, 1, 0.5, sel, sel_b, "VSS", "VSS"),
-        (f"XPASS{side}1", "n", switches, 2, 0.5, gate, sel, "VCAS", "VSS"),
-        (f"XPULL{side}", "n", switches, 1, 2.0, gate, sel_b, "VSS", "VSS"),
+        (f"XINV{side}1", "n", switches, 1, 0.5, sel, sel_b, "VSS", "VSS"),
         (f"XNAND{side}3", "p", switches, 1, 0.5, sel_b, code, "VDD", "VDD"),
         (f"XNAND{side}4", "p", switches, 1, 0.5, sel_b, select, "VDD", "VDD"),
-        (f"XINV{side}2", "p", 1, 2, 0.5, sel, sel_b, "VDD", "VDD"),
-        (f"XPASS{side}2", "p", switches, 2, 0.5, gate, sel_b, "VCAS", "VDD"),
+        (f"XINV{side}2", "p", switches, 2, 0.5, sel, sel_b, "VDD", "VDD"),
     ]
+    if side == "D":
+        enable_b, enable_mid = f"ENB{bit}", f"MIDE{bit}"
+        devices += [
+            ("XNANDE1", "n", switches, 1, 0.5, enable_b, code, enable_mid, "VSS"),
+            ("XNANDE2", "n", switches, 1, 0.5, enable_mid, "DEN", "VSS", "VSS"),
+            ("XKICK", "n", bit_size["kf"], bit_size["kw"], bit_size["lk"], enable_b, "VB", enable_b, "VSS"),
+            ("XCANCEL", "n", bit_size["cf"], bit_size["cw"], bit_size["lc"], enable_b, "VCAS", enable_b, "VSS"),
+            ("XNANDE3", "p", switches, 1, 0.5, enable_b, code, "VDD", "VDD"),
+            ("XNANDE4", "p", switches, 1, 0.5, enable_b, "DEN", "VDD", "VDD"),
+        ]
+    return devices
 
 
 DECODE = [
@@ -370,12 +348,17 @@ DECODE = [
     ("XSDNAND4", "p", 1, 2, 0.5, "SDB", "STEERB", "VDD", "VDD"),
     ("XSDINV2", "p", 1, 4, 0.5, "SD", "SDB", "VDD", "VDD"),
 ]
-SWITCHES = [1, 1, 1, 1, 1, 2, 4, 8]
+
+# The steering kick cancellation has a row of its own, so that SN alone of the decode's nets meets VB and VCAS.
+STEER_CANCEL = [
+    ("XSTEERK", "n", 1, 1, 14, "SN", "VB", "SN", "VSS"),
+    ("XSTEERC", "n", 1, 16, 15, "SN", "VCAS", "SN", "VSS"),
+]
 PORTS = ["VDD", "VSS", "N", "VB", "VCAS"] + [f"B{bit}" for bit in range(8)] + ["DEN", "STEER"]
 
 # Draw the steering logic along the left side, bit 7 at the bottom
 print("drawing the steering logic")
-rows = [DECODE] + [bit_devices(bit, SWITCHES[bit], side) for bit in range(7, -1, -1) for side in "ND"]
+rows = [DECODE, STEER_CANCEL] + [bit_devices(bit, side) for bit in range(7, -1, -1) for side in "ND"]
 logic = []
 y = 4.0
 for devices in rows:
@@ -387,19 +370,22 @@ logic_top = y
 logic_right = max(right for _, _, right in logic) + 1.0
 
 # Bus between the logic and the array
-BUS = ["SN", "SD"] + [f"B{bit}" for bit in range(8)] + ["VDD", "VSS"]
+BUS = ["DEN", "SN", "SD"] + [f"B{bit}" for bit in range(8)] + ["VDD", "VSS"]
 for bit in range(8):
-    BUS += [f"GATEN{bit}", f"GATED{bit}", f"SELNB{bit}", f"SELDB{bit}", f"TAIL{bit}"]
+    BUS += [f"SELN{bit}", f"SELD{bit}", f"TAIL{bit}"]
+
+# The cascodes' drain lines run together between two empty tracks, as in the array's lanes.
+BUS += ["SPACE"] + [f"CD{bit}" for bit in range(8)] + ["SPACE"]
 
 # VCAS is the last line, so that its plates can leave the bus on met3 without crossing a jumper.
 BUS += ["VB", "REFTAIL", "VCAS"]
-bus_x = {net: logic_right + 1.0 + index * BUS_PITCH for index, net in enumerate(BUS)}
+bus_x = {net: logic_right + 1.0 + index * BUS_PITCH for index, net in enumerate(BUS) if net != "SPACE"}
 bus_right = logic_right + 1.0 + len(BUS) * BUS_PITCH
 DUMP_COLLECTOR = bus_right + 1.5
 N_COLLECTOR = DUMP_COLLECTOR + COLLECTOR + 4.0
 ARRAY_X0 = grid(N_COLLECTOR + COLLECTOR + 1.5)
 ARRAY_Y0 = 0.0
-bus_reach = {net: [] for net in BUS}
+bus_reach = {net: [] for net in bus_x}
 
 
 def unit_x(column):
@@ -445,19 +431,19 @@ def mirror(x0, y0):
     return centers
 
 
-def line_device(x0, y0, gates, mcon=True):
-    """A w = 2 device in the cascode line with fingers of the given lengths; return its strip centres."""
+def line_device(x0, y0, gates, width=2.0, mcon=True):
+    """A device in the cascode line with fingers of the given lengths; return its strip centres."""
     right = x0 + sum(gates) + (len(gates) + 1) * SD
-    box("diff", x0, y0 + LINE_Y, right, y0 + LINE_Y + 2.0)
+    box("diff", x0, y0 + LINE_Y, right, y0 + LINE_Y + width)
     centers = []
     x = x0
-    for length in gates + [None]:
+    for index, length in enumerate(gates + [None]):
         center = x + SD / 2
         centers.append(center)
-        cuts("licon", center - 0.085, y0 + LINE_Y + 0.12, center + 0.085, y0 + LINE_Y + 1.88, margin=0.0)
-        box("li", center - 0.165, y0 + LINE_Y + 0.12, center + 0.165, y0 + LINE_Y + 1.88)
-        if mcon:
-            cuts("mcon", center - 0.085, y0 + LINE_Y + 0.2, center + 0.085, y0 + LINE_Y + 1.8, margin=0.0)
+        cuts("licon", center - 0.085, y0 + LINE_Y + 0.12, center + 0.085, y0 + LINE_Y + width - 0.12, margin=0.0)
+        box("li", center - 0.165, y0 + LINE_Y + 0.12, center + 0.165, y0 + LINE_Y + width - 0.12)
+        if mcon is True or index in (mcon or ()):
+            cuts("mcon", center - 0.085, y0 + LINE_Y + 0.2, center + 0.085, y0 + LINE_Y + width - 0.2, margin=0.0)
         if length:
             x += SD + length
     return centers
@@ -477,60 +463,67 @@ def unit(role, x0, y0):
         return []
     box("met1", drain - 0.145, y0 + MIRROR_Y + 0.05, drain + 0.145, y0 + MIRROR_Y + width - 0.05)
     cut("via1", drain, y0 + MIRROR_Y + width / 2)
-    box("met2", drain - 0.13, y0 + MIRROR_Y + width / 2 - 0.16, drain + 0.13, y0 + LINE_Y + 1.2)
     gate_y = y0 + BAR_Y[0] + 0.3
-    stubs = [("VB", x0 + STUB["VB"], gate_y), ("TAIL", drain, y0 + MIRROR_Y + width / 2)]
+    box("poly", gate_left, y0 + BAR_Y[0], gate_right, y0 + BAR_Y[1])
+    poly_contact(x0 + STUB["VB"], gate_y)
+    box("met1", x0 + STUB["VB"] - 0.145, gate_y - 0.16, x0 + STUB["VB"] + 0.145, y0 + VB_STRAP[1])
+    stubs = [("TAIL", drain, y0 + MIRROR_Y + width / 2)]
     if role == "ref":
-        box("poly", gate_left, y0 + BAR_Y[0], gate_right, y0 + BAR_Y[1])
-        poly_contact(x0 + STUB["VB"], gate_y)
-        cut("via1", x0 + STUB["VB"], gate_y)
+        box("met2", drain - 0.13, y0 + MIRROR_Y + width / 2 - 0.16, drain + 0.13, y0 + LINE_Y + 1.2)
         strips = line_device(x0 + CASCODE_X, y0, [1.0])
-        box("met1", strips[0] - 0.145, y0 + LINE_Y + 0.05, strips[0] + 0.145, y0 + LINE_Y + 1.95)
+        box("met1", strips[0] - 0.145, y0 + VB_STRAP[0], strips[0] + 0.145, y0 + LINE_Y + 1.95)
         box("met1", strips[1] - 0.145, y0 + LINE_Y + 0.05, strips[1] + 0.145, y0 + LINE_Y + 1.95)
-        cut("via1", strips[0], y0 + LINE_Y + 1.0)
         cut("via1", strips[1], y0 + LINE_Y + 1.0)
         box("poly", x0 + CASCODE_X + SD, y0 + LINE_Y - 0.2, x0 + CASCODE_X + SD + 1.0, y0 + GATE_PAD_Y + 0.3)
-        poly_contact(x0 + STUB["GATEN"], y0 + GATE_PAD_Y)
-        cut("via1", x0 + STUB["GATEN"], y0 + GATE_PAD_Y)
-        stubs += [("VB", strips[0], y0 + LINE_Y + 1.0), ("VCAS", x0 + STUB["GATEN"], y0 + GATE_PAD_Y)]
+        poly_contact(x0 + STUB["VCAS"], y0 + GATE_PAD_Y)
+        cut("via1", x0 + STUB["VCAS"], y0 + GATE_PAD_Y)
+        stubs.append(("VCAS", x0 + STUB["VCAS"], y0 + GATE_PAD_Y))
         return stubs
 
-    # Poly bar joining the mirror gate to the kick-cancel gates
-    box("poly", x0 + KICK_X[0] + SD, y0 + BAR_Y[0], gate_right, y0 + BAR_Y[1])
-    poly_contact(x0 + STUB["VB"], gate_y)
-    cut("via1", x0 + STUB["VB"], gate_y)
+    # Steering line on one 1 um diffusion
+    gates = [length for _, length in LINE_GATES]
+    contacted = [index for index, net in enumerate(LINE_STRIPS) if net != "CD"]
+    strips = line_device(x0 + LINE_X, y0, gates, width=LINE_WIDTH, mcon=contacted)
+    middle = y0 + LINE_Y + LINE_WIDTH / 2
+    for index in contacted:
+        box("met1", strips[index] - 0.145, y0 + LINE_Y + 0.05, strips[index] + 0.145, y0 + LINE_Y + LINE_WIDTH - 0.05)
+        cut("via1", strips[index], middle)
+    box("met2", drain - 0.13, y0 + MIRROR_Y + width / 2 - 0.16, drain + 0.13, middle + 0.16)
 
-    # Kick-cancel devices, each with both diffusions on its select line
-    # Their strips are joined on li above the gate, with no met1 beside it: met1 there added about
-    # a third to the select lines' coupling onto VB, which the enable edge does not cancel.
-    for side, x_kick in zip(("SELNB", "SELDB"), KICK_X):
-        strips = line_device(x0 + x_kick, y0, [2.4], mcon=False)
-        box("poly", x0 + x_kick + SD, y0 + BAR_Y[0], x0 + x_kick + SD + 2.4, y0 + LINE_Y + 2.2)
-        for strip in strips:
-            box("li", strip - 0.165, y0 + LINE_Y + 0.12, strip + 0.165, y0 + LINE_Y + 2.7)
-        box("li", strips[0] - 0.165, y0 + LINE_Y + 2.37, strips[1] + 0.165, y0 + LINE_Y + 2.7)
-        x_stub = x0 + STUB[side]
-        cut("mcon", x_stub, y0 + LINE_Y + 2.535)
-        box("met1", x_stub - 0.16, y0 + LINE_Y + 2.375, x_stub + 0.16, y0 + LINE_Y + 2.695)
-        cut("via1", x_stub, y0 + LINE_Y + 2.535)
-        stubs.append((side, x_stub, y0 + LINE_Y + 2.535))
+    # Join the cascode's two drain strips on li above the diffusion, and take them up from the left one
+    drains = [strips[index] for index, net in enumerate(LINE_STRIPS) if net == "CD"]
+    for strip in drains:
+        box("li", strip - 0.165, y0 + LINE_Y + 0.12, strip + 0.165, y0 + CD_BAR[1])
+    box("li", drains[0] - 0.165, y0 + CD_BAR[0], drains[-1] + 0.165, y0 + CD_BAR[1])
+    cd_y = y0 + (CD_BAR[0] + CD_BAR[1]) / 2
+    cut("mcon", x0 + STUB["CD"], cd_y)
+    box("met1", x0 + STUB["CD"] - 0.145, cd_y - 0.16, x0 + STUB["CD"] + 0.145, cd_y + 0.16)
+    cut("via1", x0 + STUB["CD"], cd_y)
+    stubs.append(("CD", x0 + STUB["CD"], cd_y))
 
-    # Cascode pair: N on the left, the tail in the middle and the dump (VDD) on the right
-    strips = line_device(x0 + CASCODE_X, y0, [1.0, 1.0])
-    for strip in strips:
-        box("met1", strip - 0.145, y0 + LINE_Y + 0.05, strip + 0.145, y0 + LINE_Y + 1.95)
-    cut("via1", strips[1], y0 + LINE_Y + 1.0)
-    for side, finger in (("GATEN", 0), ("GATED", 1)):
-        x_finger = x0 + CASCODE_X + SD + finger * (1.0 + SD)
-        box("poly", x_finger, y0 + LINE_Y - 0.2, x_finger + 1.0, y0 + GATE_PAD_Y + 0.3)
-        poly_contact(x0 + STUB[side], y0 + GATE_PAD_Y)
-        cut("via1", x0 + STUB[side], y0 + GATE_PAD_Y)
-        stubs.append((side, x0 + STUB[side], y0 + GATE_PAD_Y))
-    for x_strip, band in ((strips[0], N_BAND), (strips[2], DUMP_BAND)):
+    # Gates up to their pads, the two cascode fingers joined by a poly bar
+    x = x0 + LINE_X + SD
+    fingers = []
+    for net, length in LINE_GATES:
+        fingers.append((net, x, x + length))
+        x += length + SD
+    cascode = [(left_edge, right_edge) for net, left_edge, right_edge in fingers if net == "VCAS"]
+    for net, left_edge, right_edge in fingers:
+        top_edge = GATE_PAD_Y + 0.3
+        if net == "VCAS" and (left_edge, right_edge) != cascode[0]:
+            top_edge = VCAS_BAR[1]
+        box("poly", left_edge, y0 + LINE_Y - 0.2, right_edge, y0 + top_edge)
+    box("poly", cascode[0][0], y0 + VCAS_BAR[0], cascode[-1][1], y0 + VCAS_BAR[1])
+    for net in ("SELD", "VCAS", "SELN"):
+        poly_contact(x0 + STUB[net], y0 + GATE_PAD_Y)
+        cut("via1", x0 + STUB[net], y0 + GATE_PAD_Y)
+        stubs.append((net, x0 + STUB[net], y0 + GATE_PAD_Y))
+
+    # N and the dump up to their straps
+    for net, band in (("N", N_BAND), ("VDD", DUMP_BAND)):
+        x_strip = strips[LINE_STRIPS.index(net)]
         y_via = y0 + (band[0] + band[1]) / 2
-        y_strip = min(y_via, y0 + LINE_Y + 1.0)
-        cut("via1", x_strip, y_strip)
-        box("met2", x_strip - 0.16, y_strip - 0.185, x_strip + 0.16, y_via + 0.185)
+        box("met2", x_strip - 0.16, middle - 0.185, x_strip + 0.16, y_via + 0.185)
         cut("via2", x_strip, y_via)
     return stubs
 
@@ -577,14 +570,12 @@ for row in range(-HALF, HALF + 1):
         continue
 
     # Lanes above the cascodes, each carried left to its bus line
-    lane_y = {net: y0 + LANE_Y + index * LANE_PITCH for index, net in enumerate(lanes_of(row))}
+    lane_y = {net: y0 + LANE_Y + index * LANE_PITCH for index, net in enumerate(lanes_of(row)) if net != "SPACE"}
     for net, x, y_start in stubs:
         y_lane = lane_y[net] + LANE_WIDTH / 2
         box("met2", x - 0.13, y_start - 0.16, x + 0.13, y_lane + 0.16)
         cut("via1", x, y_lane)
     for net, y_lane in lane_y.items():
-        if net == "SHIELD":
-            continue
         reach = max(x for n, x, _ in stubs if n == net)
         box("met1", bus_x[net] - 0.2, y_lane, reach + 0.2, y_lane + LANE_WIDTH)
         if net == "VCAS":
@@ -593,18 +584,16 @@ for row in range(-HALF, HALF + 1):
             cut("via1", bus_x[net], y_lane + LANE_WIDTH / 2)
         bus_reach[net].append(y_lane + LANE_WIDTH / 2)
 
-    # Tie the shield lane up to the next row's VSS strap once a unit
-    y_lane = lane_y["SHIELD"]
-    reach = max(x for n, x, _ in stubs if n == "VB")
-    box("met1", bus_x["VB"] - 0.2, y_lane, reach + 0.2, y_lane + LANE_WIDTH)
-    for column in range(-HALF, HALF + 1):
-        x = unit_x(column) + SHIELD_X
-        if x < reach:
-            cut("via1", x, y_lane + LANE_WIDTH / 2)
-            box("met2", x - 0.13, y_lane + LANE_WIDTH / 2 - 0.16, x + 0.13, row_y(row + 1) + 0.5)
+    # VB on its own met1 strap above the mirrors' gates, clear of every drain lane
+    # (the reference's cascode takes its drain down to it, right of the mirror's gate pad)
+    reach = max(unit_x(column) + (CASCODE_X + SD / 2 if roles[(row, column)] == "ref" else STUB["VB"])
+                for column in range(-HALF, HALF + 1) if roles[(row, column)] != "dummy")
+    box("met1", bus_x["VB"] - 0.2, y0 + VB_STRAP[0], reach + 0.145, y0 + VB_STRAP[1])
+    cut("via1", bus_x["VB"], y0 + (VB_STRAP[0] + VB_STRAP[1]) / 2)
+    bus_reach["VB"].append(y0 + (VB_STRAP[0] + VB_STRAP[1]) / 2)
 
     # N and the dump on met3 straps, out to their collectors
-    if any(net.startswith("GATEN") for net, _, _ in stubs):
+    if any(net.startswith("SELN") for net, _, _ in stubs):
         box("met3", N_COLLECTOR + 0.5, y0 + N_BAND[0], unit_x(8) + UNIT_WIDTH, y0 + N_BAND[1])
         box("met3", DUMP_COLLECTOR + 0.5, y0 + DUMP_BAND[0], unit_x(8) + UNIT_WIDTH, y0 + DUMP_BAND[1])
         cuts("via3", N_COLLECTOR + 0.5, y0 + N_BAND[0], N_COLLECTOR + COLLECTOR - 0.5, y0 + N_BAND[1])
@@ -629,19 +618,24 @@ for row in range(-HALF + 1, HALF):
             ceiling_y = plate[1] if row == HALF - 1 else y0 + ROW_PITCH + CAP_Y[0]
             box("met3", unit_x(-HALF + 1), plate[0], unit_x(HALF - 1) + UNIT_WIDTH, ceiling_y)
         bus_reach["VCAS"] += [plate[0] + 0.3]
-        middle = y0 + (low + high) / 2
+        # Keep the met4 strap 0.45 um below the next row, whose top row is the VSS ring's band
+        middle = y0 + min((low + high) / 2, ROW_PITCH - 0.45 - CAP_STRAP / 2)
         box("met4", unit_x(-HALF) + 0.5, middle - CAP_STRAP / 2, unit_x(HALF) + UNIT_WIDTH - 0.5, middle + CAP_STRAP / 2)
         for column in range(-HALF + 1, HALF):
             x0 = unit_x(column)
             box("capm", x0 + CAP_X[0], y0 + low, x0 + CAP_X[1], y0 + high)
             cuts("via3", x0 + CAP_X[0] + 0.3, middle - CAP_STRAP / 2, x0 + CAP_X[1] - 0.3, middle + CAP_STRAP / 2)
             cap_units[name] += 1
-for name, (low, high) in cap_rows.items():
+drawn = {}
+for (name, (low, high)), instance in zip(cap_rows.items(), ("XCAPVCAS1", "XCAPVCAS2")):
     print(f"  {cap_units[name]} MIM units of {CAP_X[1] - CAP_X[0]:.2f} x {high - low:.2f} um over the {name}")
+    drawn[instance] = (round(CAP_X[1] - CAP_X[0], 3), round(high - low, 3))
+if drawn != schematic_capacitors():
+    sys.exit(f"error: the VCAS units are drawn as {drawn}, and the schematic has {schematic_capacitors()}")
 
 # Bus lines on met2, and VCAS on met3, where the jumpers and the MIM plates meet it
 print("drawing the bus and the collectors")
-for net in BUS:
+for net in bus_x:
     if not bus_reach[net]:
         sys.exit(f"error: bus line {net} joins nothing")
     low, high = min(bus_reach[net]), max(bus_reach[net])
@@ -682,7 +676,7 @@ for net, y_join in (("VDD", y_vdd + 0.5), ("VSS", y_vss + 0.5)):
     box("met2", bus_x[net] - BUS_WIDTH / 2, low - 0.3, bus_x[net] + BUS_WIDTH / 2, high + 0.3)
 
 # Thick-oxide marker over everything
-bbox = top.dbbox()
+bbox = canvas.cell.dbbox()
 box("hvi", bbox.left - 0.5, bbox.bottom - 0.5, bbox.right + 0.5, bbox.top + 0.5)
 
 
@@ -754,7 +748,7 @@ def drops(code):
 
 
 # Tail link: met2 from the mirror's drain via to the cascode's tail via, one via1 at each end
-tail_link = LSB * (sheet["met2"] * (LINE_Y + 1.0 - MIRROR_Y - 1.6) / 0.26 + 2 * sheet["via1"])
+tail_link = LSB * (sheet["met2"] * (LINE_Y + LINE_WIDTH / 2 - MIRROR_Y - MIRROR[1] / 2) / 0.26 + 2 * sheet["via1"])
 at = {127: drops(127), 128: drops(128), 255: drops(255)}
 print("  ground drop at the carry code of each unit (uV, bit 7 at 128, the rest at 127), row by row")
 for row in range(HALF - 1, -HALF, -1):
@@ -787,6 +781,6 @@ if abs(carry) > DNL_LIMIT:
 
 # Write the cell
 OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUTPUT))
-bbox = top.dbbox()
+canvas.layout.write(str(OUTPUT))
+bbox = canvas.cell.dbbox()
 print(f"dac_sink: {bbox.width():.2f} x {bbox.height():.2f} um, written to {OUTPUT.relative_to(ROOT)}")

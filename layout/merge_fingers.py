@@ -12,6 +12,7 @@ flattens them, their devices named INSTANCE_DEVICE and their inner nets INSTANCE
 """
 
 import argparse
+import ast
 import re
 import sys
 from collections import OrderedDict
@@ -65,13 +66,31 @@ def subcircuits(lines):
 
 
 def resolve(value, scope):
-    """A parameter value: a number, or {name} from the enclosing instance."""
-    if value.startswith("{") and value.endswith("}"):
-        name = value[1:-1].strip().lower()
-        if name not in scope:
-            raise NetlistError(f"parameter {name!r} is not set")
-        return scope[name]
-    return value
+    """A parameter value: a number, or {expression} of numbers and the enclosing instance's parameters."""
+    if not (value.startswith("{") and value.endswith("}")):
+        return value
+    try:
+        tree = ast.parse(value[1:-1].strip().lower(), mode="eval")
+    except SyntaxError:
+        raise NetlistError(f"{value!r} is not an expression") from None
+    return f"{evaluate(tree.body, scope):.12g}"
+
+
+def evaluate(node, scope):
+    """Arithmetic of a parameter expression: numbers, names, + - * / and parentheses."""
+    operators = {ast.Add: lambda a, b: a + b, ast.Sub: lambda a, b: a - b,
+                 ast.Mult: lambda a, b: a * b, ast.Div: lambda a, b: a / b}
+    if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+        return float(node.value)
+    if isinstance(node, ast.Name):
+        if node.id not in scope:
+            raise NetlistError(f"parameter {node.id!r} is not set")
+        return number(scope[node.id])
+    if isinstance(node, ast.BinOp) and type(node.op) in operators:
+        return operators[type(node.op)](evaluate(node.left, scope), evaluate(node.right, scope))
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+        return -evaluate(node.operand, scope)
+    raise NetlistError("a parameter expression may hold only numbers, names and + - * /")
 
 
 def schematic_devices(lines, top=None):

@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from layout.merge_fingers import NetlistError, merge, number
+from layout.merge_fingers import NetlistError, merge, number, resolve
 
 CASE = pathlib.Path(__file__).parent / "cases" / "fingers.spice"
 
@@ -114,6 +114,21 @@ def test_unset_parameter_fails():
     schematic = BITS_SCHEMATIC.read_text().replace("m={units}", "m={count}").splitlines(keepends=True)
     with pytest.raises(NetlistError):
         merge(BITS.read_text().splitlines(keepends=True), schematic)
+
+
+def test_parameter_expressions():
+    print("junctions and counts written as arithmetic of the instance's parameters")
+    schematic = BITS_SCHEMATIC.read_text().replace("m={units} mult={units}", "m={2*units/2} mult={units}")
+    schematic = schematic.replace("XMIR TAIL VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=7.5 ad=0.928 as=0.928",
+                                  "XMIR TAIL VB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3.2 l=7.5 ad={units*0.29+(1-units)} as={-0.5*units}")
+    lines, _, _ = merge(BITS.read_text().splitlines(keepends=True), schematic.splitlines(keepends=True))
+    rows = {row[0]: row for row in instances(lines)}
+    assert "m=2" in rows["XBIT1_XMIR"] and "m=1" in rows["XBIT0_XMIR"]
+    assert resolve("{(kw + 1) * 0.29}", {"kw": "16"}) == "4.93"
+    assert resolve("{2*units}", {"units": "64"}) == "128"
+    for broken in ("{units**2}", "{units +}", "{__import__('os')}", "{count}"):
+        with pytest.raises(NetlistError):
+            resolve(broken, {"units": "2"})
 
 
 def test_missing_unit_fails():
