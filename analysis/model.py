@@ -22,7 +22,7 @@ N_REFERENCE = 1.2
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 BLOCK_FIGURES = ["vth", "full_a", "sink_slope", "n_knee", "r_high", "r_low", "r_s1", "r_s2", "r_s3", "r_s4",
-                 "r_short", "c1", "c2"]
+                 "r_short", "c1", "c2", "c_n"]
 DRIFT_FIGURES = ["drift_v", "before_last_v", "cathodic_mean_a", "n_lowest_v", "cap_swing_v", "low_decisions",
                  "comply_flags", "hold_x_pin_v", "hold_intervals"]
 
@@ -70,7 +70,7 @@ def read_figures(text, names, source):
 
 def model_parameters(blocks, vdd):
     """The model's parameter file from the block figures."""
-    for name in ("full_a", "r_high", "r_low", "r_s1", "r_s2", "r_s3", "r_s4", "r_short", "c1", "c2", "n_knee"):
+    for name in ("full_a", "r_high", "r_low", "r_s1", "r_s2", "r_s3", "r_s4", "r_short", "c1", "c2", "c_n", "n_knee"):
         if not blocks[name] > 0:
             raise MeasurementError(f"block figure {name} = {blocks[name]} is not positive")
     if not 0 < blocks["n_trip"] < vdd:
@@ -90,6 +90,7 @@ def model_parameters(blocks, vdd):
         "r_short": blocks["r_short"],
         "c1": blocks["c1"],
         "c2": blocks["c2"],
+        "c_n": blocks["c_n"],
         "n_trip": blocks["n_trip"],
     }
 
@@ -322,6 +323,7 @@ def main():
         "pulse_comply_flags": biphasic["comply_flags"],
         "lsb_ua": parameters["lsb"] * 1e6,
         "r_short_ohm": parameters["r_short"],
+        "c_n_pf": parameters["c_n"] * 1e12,
         "n_trip_v": parameters["n_trip"],
     })
 

@@ -17,7 +17,7 @@ Ireference vdd iref 7.843u
 Rreference vdd iref 100meg
 Xreference vdd 0 iref vb vcas vth ref_mirror
 Xsink vdd 0 n vb vcas high high high high high high high high high high dac_sink
-Vmeter n 0 1.2
+Vmeter n 0 dc 1.2 ac 0
 
 * High side, 1.05 mA out of E_STIM
 Xhigh vdd 0 hs_stim hs_ret hs_x hs_n hs_p1 hs_p2 low high low high low high low high low high low high low high low high high hfcs_bridge
@@ -80,7 +80,7 @@ Vcap_p1 cap_p1 0 {vdd-1.5}
 Vcap_p2 cap_p2 0 {vdd-1.5}
 Rcap_stim cap_stim vdd 100meg
 Rcap_ret cap_ret vdd 100meg
-Rcap_n cap_n 0 100meg
+Vcap_n cap_n 0 dc 1.2 ac 0
 
 .control
 set num_threads=1
@@ -135,6 +135,18 @@ let c_2 = abs(imag(i(Vcap_p2))) / (2 * pi * 1e6)
 set c1 = "$&c_1"
 set c2 = "$&c_2"
 
+* N's capacitance at 1 MHz: the sink's at full scale into N, with the bridge's share from its N with every
+* switch open. N ramps with the charging capacitor's plate, so this capacitance takes part of the sink current
+* in every ramp and the load carries the rest.
+alter @vcap_x[acmag] = 0
+alter @vmeter[acmag] = 1
+alter @vcap_n[acmag] = 1
+ac lin 1 1meg 1meg
+let c_sink = abs(imag(i(Vmeter))) / (2 * pi * 1e6)
+let c_bridge = abs(imag(i(Vcap_n))) / (2 * pi * 1e6)
+let c_both = c_sink + c_bridge
+set c_n = "$&c_both"
+
 echo "vth = $vth_quiet"
 echo "full_a = $full_a"
 echo "sink_slope = $sink_slope"
@@ -148,5 +160,6 @@ echo "r_s4 = $r_s4"
 echo "r_short = $r_short"
 echo "c1 = $c1"
 echo "c2 = $c2"
+echo "c_n = $c_n"
 .endc
 .end

@@ -15,6 +15,8 @@ bload load_current 0 v = (v(e_ret) - v(load_mid)) / {rload}
 .control
 set num_threads=1
 run
+* The simulator's step statistics, so that a slow run shows where its time went
+rusage all
 * Average over ten whole clock periods, a microsecond into the phase, as the model does
 meas tran cathodic_a avg v(load_current) from=2.05u to=3.05u
 echo "transistor_cathodic_a = $&cathodic_a"

@@ -27,6 +27,7 @@ module hfcs_driver_model (
   real r_short = 100.0;         // electrode short SL
   real c1 = 100e-12;
   real c2 = 100e-12;
+  real c_n = 2e-12;             // N's capacitance to ground, the sink's and the bridge's
   real n_trip = 0.9;            // comparator decision level on N
 
   // Electrode
@@ -107,6 +108,7 @@ module hfcs_driver_model (
           else if (name == "r_short") r_short = value;
           else if (name == "c1") c1 = value;
           else if (name == "c2") c2 = value;
+          else if (name == "c_n") c_n = value;
           else if (name == "n_trip") n_trip = value;
           else $fatal(1, "model: unknown parameter %s", name);
           loaded = loaded + 1;
@@ -178,7 +180,7 @@ module hfcs_driver_model (
 
   // Advance the state over one interval in the held configuration
   task automatic advance(input real span);
-    real setting, capacitor, r_conduct, r_idle, headroom, resistance, current, ramp, n_end, sign;
+    real setting, capacitor, r_conduct, r_idle, headroom, resistance, current, path, ramp, n_end, sign;
     setting = code_on * lsb;
     current = 0.0;
     ended_capacitor = 0;
@@ -198,7 +200,11 @@ module hfcs_driver_model (
         ramp = span / capacitor + span / c_load;
         resistance = r_high + r_load + r_low + r_conduct + 0.5 * ramp;
         current = half_period_current(setting, headroom, resistance);
-        n_end = headroom - current * (r_high + r_load + r_low + r_conduct + ramp);
+        // N's capacitance follows the ramp and gives part of the sink current, so the path carries
+        // current / (1 + c_n * ramp / span) as the half-period ends. It takes the same charge back when
+        // N steps up at the half-period's start, so the half-period's charge stays current * span.
+        path = current / (1.0 + c_n * ramp / span);
+        n_end = headroom - path * (r_high + r_load + r_low + r_conduct) - current * ramp;
         v_electrode = v_electrode + sign * current * span / c_load;
         if (first_capacitor) begin
           v_c1 = v_c1 + current * span / c1;

@@ -18,7 +18,7 @@ HOLD_BENCH = ROOT / "tests" / "cases" / "model_hold_tb.sv"
 VDD = 3.6
 BLOCKS = {"vth": 0.89, "full_a": 1.02e-3, "sink_slope": 1e-3, "n_knee": 0.47, "r_high": 35.0, "r_low": 34.0,
           "r_s1": 23.0, "r_s2": 24.0, "r_s3": 48.0, "r_s4": 49.0, "r_short": 320.0, "c1": 1.01e-10, "c2": 1.02e-10,
-          "n_trip": 0.89}
+          "c_n": 3.9e-12, "n_trip": 0.89}
 
 # Synthetic window run: each switch to N opens 2 ns after its clock edge, C1 is charged while the clock is high
 # C1 ends with N at 2.0 V and a 0.5 V swing, C2 with N at 2.05 V and a 0.45 V swing.
@@ -59,11 +59,12 @@ def test_parameters_from_blocks():
     assert parameters["r_s3"] == 48.0 and parameters["r_s4"] == 49.0
     assert parameters["r_s1"] == 23.0 and parameters["r_s2"] == 24.0
     assert parameters["c1"] == 1.01e-10 and parameters["c2"] == 1.02e-10
+    assert parameters["c_n"] == 3.9e-12
     assert parameters["vdd"] == 3.6
 
 
 @pytest.mark.parametrize("name, value", [("r_short", 0.0), ("c1", -1e-12), ("full_a", 0.0), ("n_trip", 4.0),
-                                         ("r_s3", 0.0), ("r_s4", -48.0)])
+                                         ("r_s3", 0.0), ("r_s4", -48.0), ("c_n", 0.0)])
 def test_impossible_block_figure_fails(name, value):
     with pytest.raises(MeasurementError):
         model_parameters(dict(BLOCKS, **{name: value}), 3.6)
