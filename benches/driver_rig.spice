@@ -2,6 +2,9 @@
 
 * Relax the relative tolerance to 3e-3 and use KLU, because the whole-driver decks are slow (design notes).
 .options reltol=3e-3 klu
+* Give every node 1 TOhm to ground, since an unselected sink unit's tail and cascode drain have no other
+* DC path and the operating point failed at tt without it (design notes).
+.options rshunt=1e12
 
 * supplies
 .param vdd=3.6 vddl=1.8 rload=1k duty=0.5 clock_stop=1 clock_hold=0 vddl_off=1

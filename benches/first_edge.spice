@@ -31,7 +31,7 @@ rsteer steer_source steer 500
 * bridge and its estimated loads
 xbridge vdd 0 e_stim e_ret x n p1 p2 hss_b hsr_b lss lss_b lsr lsr_b slg slg_b
 + s1 s1_b s2 s2_b s3 s3_b s4 s4_b rp_b hfcs_bridge
-xwire_loads 0 n vb vcas vth s1 s1_b s2 s2_b s3 s3_b s4 s4_b 0 steer wire_estimates
+xwire_loads 0 n vth s1 s1_b s2 s2_b s3 s3_b s4 s4_b 0 steer wire_estimates
 xbridge_loads 0 x p1 p2 e_stim e_ret bridge_estimates
 
 * electrode load and pins
@@ -109,7 +109,7 @@ vcheck_p1 check_p1 0 dc {vdd-1.5} ac 1
 vcheck_n check_n 0 dc {vdd-1.5} ac 1
 xcheck vdd 0 check_pin vdd check_x check_n check_p1 check_p2 vdd 0 vdd 0 0 vdd 0 vdd
 + vdd 0 0 vdd 0 vdd vdd 0 vdd hfcs_bridge
-xcheck_wires 0 check_n 0 0 0 0 0 0 0 0 0 0 0 0 0 wire_estimates
+xcheck_wires 0 check_n 0 0 0 0 0 0 0 0 0 0 0 wire_estimates
 xcheck_loads 0 check_x check_p1 check_p2 check_pin vdd bridge_estimates
 ccheck_pin check_pin 0 1p
 

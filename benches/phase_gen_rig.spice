@@ -72,6 +72,6 @@ Cpin_stim e_stim 0 1p
 Cpin_ret e_ret 0 1p
 
 * estimated wire loads of the top level
-xwire_loads 0 n vb vcas vth s1 s1_b s2 s2_b s3 s3_b s4 s4_b stb steer wire_estimates
+xwire_loads 0 n vth s1 s1_b s2 s2_b s3 s3_b s4 s4_b stb steer wire_estimates
 
 .tran 1n 4.6u

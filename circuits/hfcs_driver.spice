@@ -36,15 +36,14 @@ xref VDD VSS IREF vb vcas vth ref_mirror
 xcomp VDD VDDL VSS n vth vb stb COMP_LOW comply_comp
 
 * estimated wire loads
-* The bridge is drawn, so its own nets and junctions come with its extracted netlist.
-xwire_loads VSS n vb vcas vth s1 s1_b s2 s2_b s3 s3_b s4 s4_b stb steer wire_estimates
+* The bridge and the sink are drawn, so their own nets and junctions come with their extracted netlists.
+* N keeps the wire between the two cells and to the comparator.
+xwire_loads VSS n vth s1 s1_b s2 s2_b s3 s3_b s4 s4_b stb steer wire_estimates
 .ends hfcs_driver
 
 * Estimated wire loads
-.subckt wire_estimates VSS N VB VCAS VTH S1 S1_B S2 S2_B S3 S3_B S4 S4_B STB STEER
+.subckt wire_estimates VSS N VTH S1 S1_B S2 S2_B S3 S3_B S4 S4_B STB STEER
 cwire_n N VSS 0.15p
-cwire_vb VB VSS 0.2p
-cwire_vcas VCAS VSS 0.2p
 cwire_vth VTH VSS 0.05p
 cwire_s1 S1 VSS 0.03p
 cwire_s1_b S1_B VSS 0.03p
