@@ -11,7 +11,7 @@ CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: all deps cosim venv layout layout-png test pulse dnl test_open test_nominal bench corners signoff clean \
 	model logic flow figures \
-	review-preset review-duty review-loads review-phase review-loss review-first-edge review-gap mismatch crossings
+	review-preset review-duty review-loads review-phase review-loss review-first-edge review-gap mismatch crossings single-faults
 
 all: deps cosim venv layout
 
@@ -131,6 +131,11 @@ review-first-edge: all
 
 review-gap: all
 	signoff sim $(REVIEW) conduction_gap --corner $(CORNERS) --schematic --out build/review/gap
+
+# single-fault safety: every case at tt, those of least margin at ss_cold and ff_hot, outside CI
+JOBS ?= 2
+single-faults: all
+	$(PYTHON) -m analysis.single_faults --jobs $(JOBS)
 
 # mismatch of the matched blocks at every sign-off corner
 mismatch: all

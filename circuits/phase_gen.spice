@@ -190,8 +190,14 @@ Xrequest1 run1_n request1 VDD VSS phase_inv wn=0.5 wp=1
 * near VDD would kick N about 0.3 V above X. The last edge of a phase is a falling one, where PHI2
 * already holds the request before RUN falls, so S2 closes there as in chopping and never glitches.
 Xrequest2 run2_n run request2 VDD VSS phase_nand2
-Xrequest3 run2_n replica_n request3 VDD VSS phase_nand2
-Xrequest4 run1_n replica_n request4 VDD VSS phase_nand2
+* Outside chopping S3 and S4 are asked for only while both low sides are open (R14): when the watchdog
+* clears the register with S2 open, S2 and S4 are asked for at once, and S4 would otherwise close through
+* its interlock before LS_RET has opened.
+Xreplica replica_n replica VDD VSS phase_inv
+Xlow_off low_on low_off VDD VSS phase_inv
+Xbypass_n replica low_off bypass_n VDD VSS phase_nand2
+Xrequest3 run2_n bypass_n request3 VDD VSS phase_nand2
+Xrequest4 run1_n bypass_n request4 VDD VSS phase_nand2
 
 * bypass outside chopping
 * S2, S3 and S4 may join N to X only while both low sides are open, and S4 may then close beside S2.
