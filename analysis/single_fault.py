@@ -16,12 +16,13 @@ COLUMNS = ["v(e_stim)", "v(e_ret)", "v(comply_err)", "v(test_open)", "v(test_don
 
 # Timeline of the deck, in seconds
 TEST_SPAN = (0.52e-6, 4.0e-6)
-PULSE_SPAN = (4.0e-6, 12.55e-6)
+PULSE_SPAN = (4.0e-6, 12.75e-6)
 CATHODIC_SPAN = (5.5e-6, 8.0e-6)          # the request, its two microseconds, the tail and the opening
 ANODIC_SPAN = (9.0e-6, 11.5e-6)
 # States without an active phase, one microsecond each: armed rest before the cathodic phase, the interphase
-# after the cathodic phase's tail, and the discharge after the anodic one's.
-DC_WINDOWS = {"rest": (4.45e-6, 5.45e-6), "interphase": (7.95e-6, 8.95e-6), "discharge": (11.5e-6, 12.5e-6)}
+# after the cathodic phase's tail, and the discharge after the anodic one's, which settles within 0.3 us of the
+# bridge's last step (hs_stim_open at tt, the first run of the case).
+DC_WINDOWS = {"rest": (4.45e-6, 5.45e-6), "interphase": (7.95e-6, 8.95e-6), "discharge": (11.7e-6, 12.7e-6)}
 DC_LIMIT_NA = 10.0
 
 

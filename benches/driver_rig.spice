@@ -21,8 +21,9 @@ vclock clock_free 0 pulse(0 {vddl} 50n 0.3n 0.3n {duty * 100n - 0.3n} 100n)
 bclock clock_source 0 v = time < clock_stop ? v(clock_free) : {clock_hold * vddl}
 rclock clock_source clk 100
 
-* reset released after 200 ns
-vreset reset_source 0 pwl(0 0 200n 0 200.3n {vddl})
+* reset released after 200 ns, and asserted again at reset_at for the single-fault runs
+.param reset_at=1
+vreset reset_source 0 pwl(0 0 200n 0 200.3n {vddl} {reset_at} {vddl} {reset_at + 0.3n} 0)
 rreset reset_source rst_n 1k
 
 * host code through its source resistance, full scale unless code is set

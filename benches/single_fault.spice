@@ -16,7 +16,7 @@ rphase1 phase1_source phase1 1k
 rphase0 phase0_source phase0 1k
 
 .save v(e_stim) v(e_ret) v(comply_err) v(test_open) v(test_done) v(xdut.n) v(xdut.x) v(xdut.steer)
-.tran 1n 12.6u 0 4n
+.tran 1n 12.8u 0 4n
 .control
 set wr_singlescale
 set wr_vecnames

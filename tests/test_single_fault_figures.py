@@ -11,7 +11,7 @@ VDDL = 1.8
 LOAD = 1e3
 
 
-def columns(leak_a=0.0, anodic_a=1e-3, end=12.6e-6, flags=()):
+def columns(leak_a=0.0, anodic_a=1e-3, end=12.8e-6, flags=()):
     """A 1 mA cathodic phase from 5.52 to 7.52 us and an anodic one from 9.02 to 11.02 us, with a constant leak."""
     time = np.arange(0, end, 1e-9)
     current = 1e-3 * step(time, 5.52e-6, 7.52e-6, 1.0) - anodic_a * step(time, 9.02e-6, 11.02e-6, 1.0) + leak_a
