@@ -11,24 +11,26 @@ import sys
 import tomllib
 
 # Simulation level of each bench's figures
-# The driver configuration swaps the drawn bridge for its extracted netlist wherever a deck instantiates it, so
-# the phase_gen and nonoverlap_mismatch decks, which load the gates with the bridge, run on it as well. The sink
-# is drawn and signed off extracted on its own, and the driver's benches still simulate its schematic.
-EXTRACTED = "extracted bridge"
+# The driver configuration swaps the drawn bridge and sink for their extracted netlists wherever a deck
+# instantiates them: the phase_gen deck, which loads the gates with the bridge and the sink, runs on both, the
+# nonoverlap_mismatch deck on the bridge, and the dnl deck on the sink.
+BOTH = "extracted bridge and sink"
+BRIDGE = "extracted bridge"
+SINK = "extracted sink"
 LEVELS = {
-    "pulse": EXTRACTED,
-    "overhead": EXTRACTED,
-    "test_open": EXTRACTED,
-    "test_nominal": EXTRACTED,
-    "clock_loss": EXTRACTED,
-    "vddl_loss": EXTRACTED,
-    "powerup": EXTRACTED,
-    "preset_abort": EXTRACTED,
-    "phase_gen": EXTRACTED,
-    "nonoverlap_mismatch": EXTRACTED,
-    "hfcs_bridge": EXTRACTED,
-    "bridge_switches": EXTRACTED,
-    "dnl": "schematic",
+    "pulse": BOTH,
+    "overhead": BOTH,
+    "test_open": BOTH,
+    "test_nominal": BOTH,
+    "clock_loss": BOTH,
+    "vddl_loss": BOTH,
+    "powerup": BOTH,
+    "preset_abort": BOTH,
+    "phase_gen": BOTH,
+    "nonoverlap_mismatch": BRIDGE,
+    "hfcs_bridge": BRIDGE,
+    "bridge_switches": BRIDGE,
+    "dnl": SINK,
     "comply_comp": "schematic",
     "level_shift": "schematic",
     "model": "model",
