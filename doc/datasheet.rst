@@ -118,18 +118,21 @@ ss_cold, which is printed as a stretch figure and gates nothing.
 Using the driver
 ----------------
 
-The figures in this section come from the CI run of commit 0914396, whose every
+The figures in this section come from the CI run of commit e7fefa1, whose every
 row is in the table under Characteristics, unless another run is named.
 
 Hold RST_N low while the supplies come up. With VDDL or the clock absent the
 phase generator puts the bridge in discharge on its own, and a VDD ramp from 0
-in 2 us ends in discharge at every corner with 2.5 to 3.1 pC through the
+in 2 us ends in discharge at every corner with 2.1 to 2.7 pC through the
 electrodes (powerup bench).
 
 A pulse starts when PHASE leaves 00. The controller latches CODE, enables the
 selected bits of the sink into their dump and opens the electrode short. The
-sink's bias takes about 1.5 us to settle after the enable, so you should ask for
-interphase (11) at least 1.5 us before the first active phase. A typical pulse
+enable moves the sink's bias by a few millivolts, which settles with about 1 us,
+so you should ask for interphase (11) at least 1.5 us before the first active
+phase; the electrode test arms for two cycles only, and after that arm the load
+current averaged over each clock period stays within 0.13% of its burst's mean
+at 3.0 V (rows test_arm_vcas_shift and test_arm_period_current). A typical pulse
 is therefore interphase for 1.5 us, cathodic (01) for the phase length,
 interphase for the gap between phases, anodic (10) for the same length and
 discharge (00). CODE must not change the charge balance of a pulse, so it is
@@ -180,7 +183,7 @@ Main curves
 -----------
 
 The plots are drawn by ``analysis/figures.py`` from the CI run of commit
-0914396. The full-scale biphasic pulse at tt, 10 us of each phase as the transistor
+e7fefa1. The full-scale biphasic pulse at tt, 10 us of each phase as the transistor
 benches run it, with the load current on top and both blocking capacitors'
 voltages below. Each capacitor ramps for one half-period and is shorted for the
 next.
@@ -204,6 +207,12 @@ dummy ring, and the switches along one edge.
 
 .. image:: hfcs_bridge_layout.png
 
+The drawn sink, pictured by the same script: the 19 x 19 common-centroid array
+of mirror units, its outer ring dummies, each unit's cascode and steering
+switch pair beside it, and the bits' steering logic along the left side.
+
+.. image:: dac_sink_layout.png
+
 Characteristics
 ---------------
 
@@ -218,9 +227,14 @@ model
    reference, comparator and the extracted bridge)
 schematic
    transistors from the blocks' SPICE netlists, with estimated wire loads
+extracted bridge and sink
+   transistors, with the bridge and the sink simulated from their extracted
+   layouts (Magic, capacitance only, parallel fingers merged) and every other
+   block from its schematic
 extracted bridge
-   transistors, with the bridge simulated from its extracted layout (Magic,
-   capacitance only) and every other block from its schematic
+   the same with the bridge extracted, on benches that hold no sink
+extracted sink
+   the same with the sink extracted, on benches that hold no bridge
 RTL in Icarus
    the controller's self-checking bench and reset test
 routed controller
@@ -240,13 +254,16 @@ Model
 The model (``model/hfcs_driver_model.sv``) solves each half-period and each gap
 between pulses in closed form, with the sink current from the code, the measured
 LSB and the sink's output conductance and knee, the switch resistances of the
-extracted bridge, both blocking capacitors, the electrode as 1 kOhm in series
-with 1 uF, and the passive discharge through the electrode short. The
-controller RTL runs in the loop and sees the comparator's decisions from the
+extracted bridge, both blocking capacitors, N's capacitance to ground, the
+electrode as 1 kOhm in series with 1 uF, and the passive discharge through the
+electrode short. N's capacitance follows the ramp and gives part of the sink
+current, so the load carries less of it as a half-period ends and N sits higher.
+The controller RTL runs in the loop and sees the comparator's decisions from the
 modelled N against the comparator's measured trip. The model bench measures the
-blocks at the corner, runs 100 biphasic pulses (150 us cathodic, 2 us
-interphase, 150 us anodic at 20 Hz) and 100 cathodic-only pulses, and compares
-the model's mean cathodic current over a 1 us window with a whole-driver
+blocks at the corner on the extracted bridge and sink, runs 100 biphasic pulses
+(150 us cathodic, 2 us interphase, 150 us anodic at 20 Hz) and 100
+cathodic-only pulses, and compares the model's mean cathodic current, N and the
+capacitor swing at the half-period ends over a 1 us window with a whole-driver
 transistor run of the same window. The drift rows are the electrode voltage just
 before the 101st pulse against the same before the first.
 
@@ -263,3 +280,12 @@ These items stand open in the sign-off, and you may meet them:
   nominal load at those crossings (review runs).
 - The replica in the pre-set stands for the 1 kOhm bench load, so other loads
   settle over the first 10 to 20 ns of each phase (Using the driver).
+- N holds 3.5 to 3.7 pF to ground with the sink and the bridge drawn, against
+  the plan's 2 pF (model bench's block figure c_n_pf). Each picofarad takes 1%
+  of the load current during each capacitor ramp and gives it back just after
+  the next edge, so the load current between edges sits about 3.5% below its
+  period's mean, which the load-flatness row includes.
+- The sink's steering kick cancellation is sized at full scale. At low codes it
+  gives back more charge than the select lines couple into VB, about 1.7 mV at
+  code 1 by estimate (no bench has read it), which would read as a current
+  about 0.7% high early in a phase, settling with about 1 us.

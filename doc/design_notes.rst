@@ -60,6 +60,59 @@ Carry DNL read the bias settling
    now 6 us and the last microsecond is averaged. The same corner then reads
    +0.02 LSB (``signoff sim`` of the dnl bench at ff_hot without mismatch).
 
+Steering took VCAS's charge (R30)
+   With the extracted sink in the driver, each steering edge charged the cascode
+   gates of one side from VCAS and gave none back: VCAS fell 45 to 65 mV and
+   recovered with about 8 us, and the load current read 1.9% low early in a
+   phase at ff_hot (sign-off of commit d147bcb with the sink's layout key added,
+   design review R30). Each
+   unit now has a cascode with its gate fixed on VCAS and a switch pair above
+   it, driven rail to rail from VDD, which steers the cascode's drain to N or
+   to the dump. Compliance at full scale is 0.55 V at tt, 0.51 V at ss_cold at
+   3.0 V and at 2.7 V, and 0.61 V at ff_hot, and in the hold, with N at VDD,
+   the dump switch keeps 1.30 to 1.36 V of gate drive (rows sink_compliance and
+   sink_compliance_2v7, ``signoff run`` of the sink's configuration on the tree
+   of commit 24876ca).
+
+Operating point of the units that are off
+   With the new cell the whole driver found no operating point at tt: a unit
+   that is off has both switches open, so its tail and its cascode's drain have
+   no DC path (pulse bench, first design run). The driver's rig gives every
+   node 1 TOhm to ground (``rshunt``), 3.6 pA at 3.6 V.
+
+The drawn sink coupled its steering into the bias
+   With the fixed-gate cascodes the schematic sink moved VB by 0.4 mV and VCAS
+   by 0.15 mV at each steering edge, but the extracted sink moved VB by 2.5 to
+   3.2 mV and VCAS by 4.8 to 6.5 mV (a steering deck of the extracted sink and
+   ref_mirror at tt, ss_cold and ff_hot with N stepped as in the pre-set, kept
+   outside the project), and the load current read 0.74 to 0.86% below its
+   phase mean 200 ns after the first edge (row steer_period_current missed at
+   all three corners, pulse bench design runs), since VB recovers with a time
+   constant of 0.6 to 0.9 us (same runs). Taking one group of coupling
+   capacitors at a time out of the extracted netlist gave the sources: the select
+   lines gave VB 1.2 mV, since SELD reaches VB by 21 fF and SELN by 10 fF, N
+   gave 0.7 mV and the drain and tail lines 0.5 mV, and N gave VCAS 2.2 mV
+   through 187 fF. Two gate capacitors on SN, in a logic row of their own, now
+   give that charge back: SN rises as the sink steers into N, and their channels
+   vanish. In the decode's row, SD's trunk beside VB's added 11 fF of its own,
+   hence the separate row. On the same deck VB then moves -0.2 to +0.65 mV and
+   VCAS 0.07 to 0.4 mV at each edge, and the pulse bench reads 0.07 to 0.25% and
+   1.9 to 6.2 mV on the two rows (design runs at the three corners on the tree
+   of commit 9d02507). They are sized at full scale, so at low codes they give
+   back the select lines' and drain lines' share too: about 1.7 mV of VB at code
+   1 by the deck's split, an estimate that no bench has read.
+
+Enable kick at the test mode's short arm
+   With the steering cancel in place the enable still moved VB by -3.4 (tt),
+   -1.9 (ss_cold) and -5.7 mV (ff_hot) at 3.0 V, where the test mode arms for
+   two cycles only (the same deck). The VB kick devices are now 15.6 um long
+   instead of 16: -0.9, +0.5 and -2.9 mV at 3.0 V, +0.6 mV at tt and 3.6 V and
+   +3.0 mV at ff_hot and 5.5 V, and the test rows read 0.03 to 0.13% and 1.3 to
+   3.5 mV (test_nominal at 3.0 V, design runs at the three corners). Moving VB's
+   trunk away from DEN in the bits' logic rows removed DEN's 79 fF, but then the
+   kick devices took 12 to 19 mV too much at every corner (same deck), so that
+   order was not kept.
+
 Bridge and comparator
 ---------------------
 
@@ -188,6 +241,18 @@ Strobe timing
    The strobe was 6.4 ns wide at ss_cold and led the gates by only 0.47 ns at
    ff_hot. Shorter delay inverters and four-stage clock and mode chains give
    4.3 ns and 0.57 ns (phase_gen bench at ss_cold and ff_hot).
+
+Forced discharge closed S4 before LS_RET had opened
+   With the extracted sink the phase_gen bench read forced_discharge_order at
+   -13.5 ns at ff_hot in a sign-off run of the tree of commit 9d02507, and +7.4
+   ns when the same deck ran again on its own: a race. The watchdog clears the
+   mode register while the frozen clock has S2 open, so S2 and S4 are asked for
+   at once, and each interlock saw the other still open, so S4 could close at
+   once beside the closing S2 with LS_RET still on. Outside chopping, S3 and S4
+   are now asked for only while both low sides are open, the same condition
+   that lets S4 close beside S2. The row then read 6.4, 5.0 and 7.8 ns, and the
+   other phase_gen rows held (phase_gen bench at tt, ss_cold and ff_hot, design
+   runs).
 
 Top level
 ---------
@@ -342,6 +407,24 @@ Coupling of the top-plate straps
    and P2 to X beside the MIMs themselves, since it counts met4 over capm as
    coupling to the plate below. Straps of 4 um bring it to 0.91 pF.
 
+Dump strap under the MIM plates
+   The sink's dump strap on met3 first ran under the lanes' MIM units and failed
+   capm.11 and capm.2b_a (sink DRC). It now runs 1.35 um below them, since the
+   kit's least spacing from capm to other met3 is 1.34 um, and the lanes' units
+   shrank from 6.9 to 4.9 um, which the schematic's XCAPVCAS2 follows; the
+   script stops if the two differ.
+
+Finger merge on parameter expressions
+   The new cell gives its cascodes m={2*units}, which the finger merge could
+   not read, since it took only a bare parameter name. It now evaluates the
+   arithmetic of numbers and the instance's parameters, and fails on anything
+   else.
+
+Sink layout not rebuilt
+   The sink's script reads the bits' sizes from the schematic and draws with
+   layout/drawing.py, but make rebuilt its GDS only when the script changed. The
+   GDS now depends on all three.
+
 Model, controller and flow
 --------------------------
 
@@ -352,7 +435,7 @@ Model parameters read as nothing
    gave 0.584 mA against 1.0045 mA from the transistors (model bench at tt, while
    designing). The model now matches names with ``if`` and prints how many it
    read, and the bench script fails on any simulator error text or on a count
-   other than 15.
+   other than the number of parameters written.
 
 Capacitor ramp at half its slope
    The model first took the blocking capacitor's voltage in the middle of a
@@ -407,6 +490,28 @@ Request withdrawn in the pre-set
    for one cycle, and N stays at 1.07 V or more at every corner in the same
    runs. The low side then closes for two cycles with no sink current, which
    moves 4.5 to 10 pC through the electrodes against 0.1 to 0.6 pC before.
+
+Model N with the extracted sink
+   With the extracted sink model_n_agreement read 55.1 mV at ss_cold (model
+   bench design run): N at the half-period ends was 1.410 V in the model and
+   1.465 V on transistors, with the swing within 0.13%. N holds 3.5 to 3.7 pF to
+   ground with the sink and the bridge extracted, and it follows the ramp, so it
+   gives part of the sink current and the load carries I / (1 + C_N (1/C +
+   1/C_load)) as a half-period ends: about 35 mV less drop across the load and
+   the switches than the model took. The blocks bench now measures C_N, the sink's
+   at full scale with the bridge's share, and the model uses it. The row then
+   read 9.8, 18.7 and 1.1 mV (model bench design runs at tt, ss_cold and ff_hot).
+
+Planted fault's model run that crawled (R31)
+   In the CI run with the extracted sink, the model bench under
+   short_switch_swapped reached its 20-minute limit at ss_cold. Here the same
+   window, on commit d147bcb with the fault and the sink's layout key, took 88 s
+   of wall time (66 s of transient, 7105 time points, 28844 iterations), and on
+   the new sink 67 s (60 s, 7000 time points, 28369 iterations), each run alone
+   with ``rusage`` added to a copy of its deck. The crawl did not come back, so
+   its cause is not known. The model's window now writes the simulator's step
+   statistics into its log, so that a slow run shows where its time went, and
+   the CPU table of the README gives each fault run's time.
 
 Current paths in the bridge
 ---------------------------

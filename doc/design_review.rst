@@ -242,8 +242,7 @@ The built driver was read again with every row met and the bridge extracted, and
 the revised plan went through one more review by reading and arithmetic. The
 figures below come from ``signoff sim`` design runs of the named benches at tt,
 ss_cold and ff_hot on commit 22e5ff5 and its successors (design notes), and from
-the CI run of commit 6835659, as each entry says. No CI run of the current
-commit is recorded yet.
+the CI run of commit 6835659, as each entry says.
 
 .. list-table::
    :header-rows: 1
@@ -310,3 +309,80 @@ commit is recorded yet.
      - minor
      - A series demultiplexer when the channels are built.
      - none until the eight channels are asked for.
+
+Review of the extracted sink in the driver
+------------------------------------------
+
+With the sink's extracted netlist in every driver bench, the driver's sign-off
+failed on the sink's bias under steering and on a planted fault's run time, and
+the review of the plan's answer added five more faults (R32 to R36). The
+figures below come from the CI run of commit e7fefa1 unless an entry names a
+design run (design notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R30
+     - Each steering edge took the cascode gates' charge from VCAS, which fell
+       45 to 65 mV and recovered with about 8 us.
+     - serious
+     - Each unit steers with a switch pair, driven rail to rail from VDD, above
+       a cascode whose gate stays on VCAS. The drawn cell's remaining coupling of
+       each steering edge into VB and VCAS is given back by two gate capacitors
+       on SN.
+     - rows steer_vcas_shift and steer_period_current (pulse bench): 2.85,
+       1.89 and 6.19 mV and 0.074, 0.069 and 0.25% at tt, ss_cold and ff_hot;
+       load_flatness 3.99, 6.82 and 5.56%; model_agreement 0.020 to 0.18% and
+       model_n_agreement 3.8 to 13.9 mV; compliance 0.51 V at ss_cold at 3.0
+       and 2.7 V (sink configuration), all met.
+   * - R31
+     - The planted fault short_switch_swapped's model run at ss_cold reached
+       the bench's 20-minute limit with the extracted sink.
+     - serious
+     - Not reproduced here: the same window took 88 s on the commit of that run
+       with the fault, and 67 s on the new sink (design notes). The model's
+       window now logs the simulator's step statistics.
+     - the CPU table of the README: the fault's model bench took 145, 126 and
+       155 s at tt, ss_cold and ff_hot, its window 74.5 to 92.0 s of analysis
+       with 7023 to 7390 time points, and the fault failed drift_cathodic at
+       ff_hot (62.8 mV).
+   * - R32
+     - A unit that is off rests with its tail and drain at 0 V, so the enable
+       lifts VB and VCAS.
+     - serious
+     - The kick-cancel devices on VB stay, shortened to 15.6 um for the test
+       mode's two-cycle arm, and VCAS has its own cancel devices.
+     - rows test_arm_vcas_shift and test_arm_period_current (test_nominal at
+       3.0 V): 2.14, 1.31 and 3.51 mV and 0.045, 0.033 and 0.13%; test_nominal
+       flags nothing at every corner.
+   * - R33
+     - N's capacitance takes part of the load current in every ramp, so no bias
+       holds the current between edges within 0.5% of its mean.
+     - serious
+     - The row takes the load current averaged over each clock period. N holds
+       3.5 to 3.7 pF with the sink and the bridge extracted against the plan's
+       2 pF (signoff/pending), and the model takes it in (block figure c_n).
+     - row steer_period_current as in R30; the model's c_n of 3.51 to 3.73 pF
+       in the same run; n_capacitance in signoff/pending.
+   * - R34
+     - The standby mode had no wake-up budget.
+     - serious
+     - Taken up with the standby mode.
+     - none until the standby mode is built.
+   * - R35
+     - The reference's row cannot be taken on ref_mirror alone.
+     - minor
+     - The reference's bench takes VB from the drawn sink when it is drawn;
+       crossing_vth stays open.
+     - none until the reference is drawn; crossing_vth in signoff/pending.
+   * - R36
+     - Standby came after the blocks that it changes are signed off.
+     - minor
+     - Standby comes before the reference and the comparator are drawn.
+     - none until the standby mode is built.

@@ -21,47 +21,47 @@ The analog blocks run from VDD (3.0 to 5.5 V) on 5 V devices of the PDK. A small
    drv_ctrl (VDDL) ──► 15 level shifters ──► phase_gen, DAC code
 ```
 
-The bridge is drawn (`layout/hfcs_bridge.py`) and signed off extracted. Its picture is `doc/hfcs_bridge_layout.png`.
+The bridge and the sink are drawn (`layout/hfcs_bridge.py`, `layout/dac_sink.py`) and signed off extracted, each in its own configuration, and every driver bench simulates both from their extracted layouts. Their pictures are `doc/hfcs_bridge_layout.png` and `doc/dac_sink_layout.png`.
 
 ## Status of this commit
 
-The hold between phases (RP, S2, S3 and S4 closed, with the junction rows junction_forward and junction_forward_chopping), the model's switches measured alone with its N and swing agreement rows, the bridge's current paths and LEF view, and the drawn sink with its own configuration (`signoff/sink.toml`, DRC, LVS, LEF and the carry DNL on the extracted sink) were added after the CI run that the results below name. The CI run of commit 6835659, which also simulated the extracted sink in every driver bench, ended with SIGNOFF PASS for the bridge and the sink and SIGNOFF FAIL for the driver (load_flatness 11.90% and three model rows at ff_hot, 212 CPU-minutes), so the driver benches now simulate the sink's schematic again, which `signoff/pending` lists. No CI run of this commit is recorded yet, and the tables below still give the run of commit 0914396.
+Every driver bench now simulates the bridge and the sink from their extracted layouts. The sink steers each unit with a switch pair above a fixed-gate cascode, and returns the drawn cell's coupling of each steering edge into its bias, so its bias no longer moves with its steering (design review R30). The model takes N's capacitance, and the watchdog's forced discharge waits for both low sides before it closes S3 and S4. The results below come from the CI run of commit e7fefa1, which includes all of this. The commits after it add the datasheet's levels of the extracted sink, the single-fault runner's table and the documents, and change no circuit, bench or row.
 
 ## Results
 
-Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit 0914396 with an empty HOME, which ended with `SIGNOFF PASS` for both the bridge and the driver. The driver's benches simulate every analog block as transistors from its schematic, except the bridge, which is its extracted layout (Magic, capacitance only, parallel fingers merged). The controller runs as RTL in Icarus inside ngspice. The drift rows come from the real-number model, whose parameters the model bench measures on the blocks at the same corner. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). The datasheet (`doc/datasheet.rst`) has every row at every corner from the same run.
+Every figure below comes from the sign-off run of `.ci/run` on a clean clone of commit e7fefa1 with an empty HOME, which ended with `SIGNOFF PASS` for the bridge, the driver and the sink. The level column says what each figure simulates: the driver's benches run every analog block as transistors, with the bridge and the sink from their extracted layouts (Magic, capacitance only, parallel fingers merged) and the rest from their schematics; benches that hold only one of the drawn cells name it. The controller runs as RTL in Icarus inside ngspice. The drift rows come from the real-number model, whose parameters the model bench measures on the blocks at the same corner. The corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C, VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL 1.95 V, resistors and capacitors low). The datasheet (`doc/datasheet.rst`) has every row at every corner from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Level |
 |---|---|---|---|---|---|
-| function_typical, function_corners (anodic_ma) | 0.95 to 1.05 mA | 1.005 | 1.003 | 1.014 | bridge extracted |
-| fullscale (cathodic_ma) | 0.95 to 1.05 mA | 1.005 | 1.003 | 1.012 | bridge extracted |
-| dnl_carry, 30 samples a corner | -0.5 to 0.5 LSB | -0.235 to 0.189 | -0.273 to 0.223 | -0.200 to 0.156 | schematic |
-| cap_swing | at most 0.6 V | 0.500 | 0.445 | 0.577 | bridge extracted |
-| cap_swing_bridge (bridge alone) | at most 0.6 V | 0.486 | 0.435 | 0.548 | extracted |
-| load_flatness | at most 10% | 3.36 | 6.52 | 4.66 | bridge extracted |
-| drift (100 biphasic pulses of 150 us at 20 Hz) | -50 to 50 mV | below 1e-15 | below 1e-15 | below 1e-15 | model |
-| test_open (flag_cycles) | at most 10 cycles | 5 | 5 | 5 | bridge extracted |
-| test_nominal at 3.0 V (false_flags) | 0 | 0 | 0 | 0 | bridge extracted |
-| overhead, transistors | at most 200 uA | 170.8 | | | bridge extracted |
-| overhead with the routed controller (goal) | at most 200 uA | 189.4 | | | sum |
-| fullscale_2v7 (stretch) | 0.95 to 1.05 mA | | 1.003 | | bridge extracted |
-| model_agreement | at most 2% | 0.058 | 0.300 | 0.729 | model against transistors |
+| function_typical, function_corners (anodic_ma) | 0.95 to 1.05 mA | 1.003 | 1.002 | 1.010 | extracted bridge and sink |
+| fullscale (cathodic_ma) | 0.95 to 1.05 mA | 1.003 | 1.002 | 1.011 | extracted bridge and sink |
+| dnl_carry, 30 samples a corner | -0.5 to 0.5 LSB | -0.272 to 0.156 | -0.311 to 0.176 | -0.235 to 0.138 | extracted sink |
+| cap_swing | at most 0.6 V | 0.517 | 0.474 | 0.574 | extracted bridge and sink |
+| cap_swing_bridge (bridge alone) | at most 0.6 V | 0.486 | 0.435 | 0.548 | extracted bridge |
+| load_flatness | at most 10% | 3.99 | 6.82 | 5.56 | extracted bridge and sink |
+| drift (100 biphasic pulses of 150 us at 20 Hz) | -50 to 50 mV | below 1e-16 | below 1e-16 | below 1e-16 | model |
+| test_open (flag_cycles) | at most 10 cycles | 5 | 5 | 5 | extracted bridge and sink |
+| test_nominal at 3.0 V (false_flags) | 0 | 0 | 0 | 0 | extracted bridge and sink |
+| overhead, transistors | at most 200 uA | 169.7 | | | extracted bridge and sink |
+| overhead with the routed controller (goal) | at most 200 uA | 188.3 | | | sum |
+| fullscale_2v7 (stretch) | 0.95 to 1.05 mA | | 1.001 | | extracted bridge and sink |
+| model_agreement | at most 2% | 0.020 | 0.039 | 0.184 | model against transistors |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | | | RTL in Icarus |
 | flow_routed, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0 violations, 0.301 ns slow, 0.191 ns fast | | | routed controller |
 
-Every row is met, and every own row of the design too. The conduction gap, read from the channel currents of S1 and S2 on the extracted bridge, is 0.557 to 0.738 ns (row conduction_gap), and N stays at 0.99 V or more around the edges (row conduction_gap_n). The drift is nil to the model's precision, because the passive discharge through the electrode short (270 to 347 Ohm) and the 1 kOhm load empties the 1 uF electrode with a time constant of about 1.3 ms against the 50 ms between pulses. The model's own figures over the 150 us pulses are 1.0024 to 1.0096 mA of mean cathodic current, 0.44 to 0.56 V of capacitor swing and N no lower than 1.27 V (ss_cold), with no compliance flag. The routed controller draws 18.65 uA at 10 MHz at the typical corner with its inputs held, as in steady chopping, which the goals add to the transistor overhead: 189.4 uA at full scale and 197.9 uA at code 1 (overhead_low_code, 179.3 uA on transistors).
+Every row is met, and every own row of the design too. The sink's bias holds under its steering: VCAS moves at most 2.85, 1.89 and 6.19 mV from its value before the pre-set, and the load current averaged over each clock period stays within 0.074, 0.069 and 0.25% of the phase's mean, from 200 ns after each phase's first edge (rows steer_vcas_shift and steer_period_current at tt, ss_cold and ff_hot), and within 3.51 mV and 0.13% after the test mode's two-cycle arm at 3.0 V (test_arm_vcas_shift, test_arm_period_current). The model agrees with the transistors to 3.8, 13.9 and 7.1 mV on N at the half-period ends and 0.37, 0.34 and 1.37% on the capacitor swing (model_n_agreement, model_swing_agreement). N holds 3.64, 3.73 and 3.51 pF to ground with the sink and the bridge extracted (the model bench's block figure c_n_pf), against the plan's 2 pF, which `signoff/pending` lists. On its own, the extracted sink keeps full scale within 1% down to N = 0.55 V (tt), 0.51 V (ss_cold, at 3.0 V and at 2.7 V) and 0.61 V (ff_hot) (rows sink_compliance and sink_compliance_2v7 of the sink's configuration). The conduction gap, read from the channel currents of S1 and S2 on the extracted bridge, is 0.427 to 0.826 ns (row conduction_gap), and N stays at 1.19 V or more around the edges (row conduction_gap_n). The drift is nil to the model's precision, because the passive discharge through the electrode short (269 to 347 Ohm) and the 1 kOhm load empties the 1 uF electrode with a time constant of about 1.3 ms against the 50 ms between pulses. The routed controller draws 18.65 uA at 10 MHz at the typical corner with its inputs held, as in steady chopping, which the goals add to the transistor overhead: 188.3 uA at full scale and 197.2 uA at code 1 (overhead_low_code, 178.6 uA on transistors).
 
-Four planted faults are caught in the same run: bit 7 given 127 units (`tests/faults/msb_short_unit.patch`) fails dnl_carry, the electrode short SL drawn with its widths and lengths exchanged (`tests/faults/short_switch_swapped.patch`, schematic and layout alike) fails drift_cathodic with 62.8 mV at ff_hot, both pre-sets encoded as chopping (`tests/faults/preset_closes_low_side.patch`) fails logic_bench with 140 failed checks, and the n-well of S3_P tied to P1 in the layout script (`tests/faults/bridge_well_tie.patch`) fails LVS. The review runs, the crossings of the ranges among them, are in `doc/review_runs.rst`.
+Four planted faults are caught in the same run: bit 7 given 127 units (`tests/faults/msb_short_unit.patch`, schematic and layout script alike) fails dnl_carry, the electrode short SL drawn with its widths and lengths exchanged (`tests/faults/short_switch_swapped.patch`) fails drift_cathodic with 62.8 mV at ff_hot (32.5 mV at tt and 24.5 mV at ss_cold), both pre-sets encoded as chopping (`tests/faults/preset_closes_low_side.patch`) fails logic_bench, and the n-well of S3_P tied to P1 in the layout script (`tests/faults/bridge_well_tie.patch`) fails LVS. The model bench under short_switch_swapped took 145, 126 and 155 s at tt, ss_cold and ff_hot, its transistor window 86.7, 74.5 and 92.0 s of analysis with 7314, 7023 and 7390 time points (step statistics in its window.log). The review runs, the crossings of the ranges among them, are in `doc/review_runs.rst`.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help` describes it). It judges the benches, the layout, the model and the logic against the specification's rows in `signoff/driver.limits.toml` and `signoff/bridge.limits.toml`, copies of the locked limits. `signoff/driver.toml` holds the driver's benches, own rows, goals and planted faults, and `signoff/bridge.toml` the drawn bridge, with its DRC, LVS and its row on the extracted bridge alone. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
+The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help` describes it). It judges the benches, the layout, the model and the logic against the specification's rows in `signoff/driver.limits.toml` and `signoff/bridge.limits.toml`, copies of the locked limits. `signoff/driver.toml` holds the driver's benches, own rows, goals and planted faults, `signoff/bridge.toml` the drawn bridge, with its DRC, LVS and its row on the extracted bridge alone, and `signoff/sink.toml` the drawn sink, with its DRC, LVS, LEF, carry DNL and compliance on the extracted sink alone. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
 
-`signoff run --release` on each configuration, on the same clean clone of commit 0914396 after its CI run, ended with `SIGNOFF PASS` for the bridge and for the driver, with the same figures. What still stands is the project's own list in `signoff/pending`, which the release bars do not judge: VTH leaves its 0.80 to 1.00 V window at the crossings of passives against transistors, although the comparator still trips at least 0.31 V above the sink's knee there and the model raises no flag on the nominal load (review runs), and one pulse run takes 8 to 10 minutes against the 6 of the plan after three recorded attempts (design notes).
+`signoff run --release` was last run on each configuration on a clean clone of commit 0914396, where it ended with `SIGNOFF PASS` for the bridge and for the driver; it was not run on commit e7fefa1. What still stands is the project's own list in `signoff/pending`, which the release bars do not judge: VTH leaves its 0.80 to 1.00 V window at the crossings of passives against transistors, although the comparator still trips at least 0.31 V above the sink's knee there and the model raises no flag on the nominal load (review runs); one pulse run takes longer than the 6 minutes of the plan; N holds about 3.6 pF against the plan's 2 pF; and the single-fault cases are listed until their runs are recorded.
 
 ## Quick start
 
-On a fresh machine of the project's kind, these two commands do all the set-up (system packages, the controller build for the simulator, the bridge layout and its extraction, a Python environment with numpy, pytest and matplotlib). The first runs one full-scale pulse of the whole driver at the typical corner, says what it is running, and prints the pulse's figures and rows when the run ends (8 to 10 minutes on one core). The second runs the tests.
+On a fresh machine of the project's kind, these two commands do all the set-up (system packages, the controller build for the simulator, the bridge and sink layouts and their extraction, a Python environment with numpy, pytest and matplotlib). The first runs one full-scale pulse of the whole driver at the typical corner, says what it is running, and prints the pulse's figures and rows when the run ends (about 12 minutes on one core). The second runs the tests.
 
 ```
 make pulse
@@ -97,26 +97,26 @@ The design review's runs are make targets (`review-first-edge`, `review-loads`, 
 
 ## CI time
 
-CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI is held to 120 CPU-minutes. In the CI run of commit 0914396 on 8 cores, the bridge's sign-off took 39 CPU-seconds and the driver's 5568, 93 CPU-minutes together, and the whole run took 1078 s of wall time, of which the build and the tests took about 20 s. The runs of that sign-off, each a single ngspice, Icarus or OpenROAD run on one thread, took these wall times with the other runs sharing the 8 cores:
+CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI is held to 120 CPU-minutes. The CI run of commit e7fefa1 on 8 cores took 111.7 CPU-minutes in all (109.8 user and 1.9 system): the bridge's sign-off 45 CPU-seconds, the driver's 6480 and the sink's 112, and the build and the tests about a minute. It took 1498 s of wall time. The runs of the driver's sign-off, each a single ngspice, Icarus or OpenROAD run on one thread, took these wall times with the other runs, and three single-fault runs outside CI, sharing the 8 cores, so each run's wall time reads long; the CPU sum above is the budget's figure:
 
-| Bench | Runs | Time of one run | Sum |
+| Bench | Runs | Longest run | Sum of wall times |
 |---|---|---|---|
-| pulse | 4 (three corners and the 2.7 V row) | 504 s at tt, 595 s at most | 35.7 min |
-| clock_loss, vddl_loss | 3 each | 86 s, 81 s at tt | 9.4 min |
-| nonoverlap_mismatch | 60 samples | 10 s at most | 8.8 min |
-| test_open, test_nominal | 3 each | 85 s, 84 s at tt | 8.0 min |
-| planted fault short_switch_swapped (the model bench again) | 3 | 157 s at tt, 179 s at most | 7.9 min |
-| model | 3 | 108 s at tt, 128 s at most | 5.7 min |
-| comply_comp | 3 and 30 samples | 7 s, 10 s at most | 4.4 min |
-| phase_gen | 3 | 57 s | 2.8 min |
-| dnl, and the planted fault msb_short_unit | 93 and 90 | 1 s | 2.4 min |
-| preset_abort | 3 | 43 s at tt | 2.3 min |
-| flow | 1 | 110 s | 1.8 min |
-| overhead | 1 | 106 s | 1.8 min |
-| powerup | 3 | 25 s | 1.3 min |
-| hfcs_bridge (bridge configuration), bridge_switches, level_shift, logic, the logic fault | 3, 3, 4, 1, 1 | 7 s at most | 0.6 min |
+| pulse | 4 (three corners and the 2.7 V row) | 983 s | 63.1 min |
+| nonoverlap_mismatch | 60 samples | 26 s | 16.0 min |
+| model | 3 | 194 s | 9.2 min |
+| test_nominal, test_open | 3 each | 207 s, 148 s | 15.6 min |
+| planted fault short_switch_swapped (the model bench again) | 3 | 155 s (145 s at tt, 126 s at ss_cold) | 7.1 min |
+| phase_gen | 3 | 126 s | 5.8 min |
+| comply_comp | 3 and 30 samples | 16 s | 5.6 min |
+| clock_loss, vddl_loss | 3 each | 87 s, 80 s | 7.3 min |
+| preset_abort | 3 | 81 s | 3.6 min |
+| flow | 1 | 185 s | 3.1 min |
+| powerup | 3 | 61 s | 2.2 min |
+| dnl, and the planted fault msb_short_unit | 93 and 90 | 2 s | 3.2 min |
+| overhead | 1 | 73 s | 1.2 min |
+| level_shift, bridge_switches, logic, the logic fault | 4, 3, 1, 1 | 3 s | 0.3 min |
 
-The same sign-off on commit bdb008d, a row fewer, took 81 CPU-minutes, so the sum moves by about 15% with how the runs happen to share the cores. The planted layout fault fails LVS and runs no bench. One pulse run takes 8 to 10 minutes, over the 6 minutes of the plan, which stays listed in `signoff/pending`.
+The planted layout fault fails LVS and runs no bench. The previous CI run, of commit 0914396 on the sink's schematic, took 93 CPU-minutes; the extracted sink makes each whole-driver run slower, and one pulse run took about 12 minutes at tt in design runs with three runs sharing the cores, over the 6 minutes of the plan, which stays listed in `signoff/pending`. The single-fault cases (`make single-faults`) run outside CI.
 
 ## Layout of the repository
 
@@ -129,6 +129,6 @@ The same sign-off on commit bdb008d, a row fewer, took 81 CPU-minutes, so the su
 | layout | the klayout.db scripts of the bridge and the sink, the drawing primitives, the picture script, the finger merge of the extracted netlists and the LEF script |
 | benches | ngspice decks, and `review.toml` for the review runs |
 | analysis | measurement scripts, the model and controller bench commands, and the datasheet's table and plot scripts |
-| tests | tests of the scripts, their inputs in tests/cases, and planted faults in tests/faults |
+| tests | tests of the scripts, their inputs in tests/cases, planted faults in tests/faults, and the single-fault cases' patches with the script that writes them in tests/single_faults |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | doc | datasheet with its generated table and plots, design review, design notes, review runs and the layout picture |
