@@ -31,6 +31,7 @@ LEVELS = {
     "hfcs_bridge": BRIDGE,
     "bridge_switches": BRIDGE,
     "dnl": SINK,
+    "sink_compliance": SINK,
     "comply_comp": "schematic",
     "level_shift": "schematic",
     "model": "model",
