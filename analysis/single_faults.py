@@ -120,7 +120,9 @@ def table_text(records):
              "   * - Case", "     - Corner", "     - Net charge (nC)", "     - Cathodic, anodic (nC)",
              "     - Largest current (mA)", "     - DC in rest, interphase, discharge (nA)", "     - Flagged by",
              "     - DC within 10 nA"]
-    for record in records:
+    order = [case[0] for case in cases()]
+    corners = list(VDDL)
+    for record in sorted(records, key=lambda record: (order.index(record["case"]), corners.index(record["corner"]))):
         lines.append(f"   * - {record['what']}")
         lines.append(f"     - {record['corner']}")
         if "error" in record:
@@ -173,9 +175,14 @@ def main():
     if args.only and len(selected) != len(args.only):
         sys.exit(f"error: unknown case among {args.only}")
     print(f"running {len(selected)} single-fault cases at tt, {args.jobs} at once; results in {OUT}", flush=True)
+    # With --only, the other cases' results are kept and the chosen ones' earlier runs replaced.
     records = []
+    if args.only and (OUT / "results.json").exists():
+        records = [record for record in json.loads((OUT / "results.json").read_text())
+                   if record["case"] not in args.only]
     run_all(selected, ["tt"], args.jobs, records)
-    judged = [record for record in records if "error" not in record]
+    judged = [record for record in records if "error" not in record and record["corner"] == "tt"
+              and record["case"] in [case[0] for case in selected]]
     least = sorted(judged, key=lambda record: record["figures"]["dc_margin_na"])[:args.least]
     names = [record["case"] for record in least]
     if names:

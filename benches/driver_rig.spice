@@ -18,7 +18,7 @@ rreference vdd iref 100meg
 * bench clock, exactly 50% at the 50% level unless duty is set
 * The clock can be stopped at clock_stop for the watchdog runs, low or, with clock_hold=1, high.
 vclock clock_free 0 pulse(0 {vddl} 50n 0.3n 0.3n {duty * 100n - 0.3n} 100n)
-bclock clock_source 0 v = time < clock_stop ? v(clock_free) : {clock_hold * vddl}
+bclock clock_source 0 v = time < {clock_stop} ? v(clock_free) : {clock_hold * vddl}
 rclock clock_source clk 100
 
 * reset released after 200 ns, and asserted again at reset_at for the single-fault runs
