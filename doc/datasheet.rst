@@ -248,6 +248,62 @@ taken from 10 us phases, and the 150 us phases at 20 Hz run on the model.
 
 .. include:: datasheet_rows.rst
 
+Single faults
+-------------
+
+The bridge keeps a blocking capacitor or an open switch in every path through
+the load, so that no single fault drives DC through the tissue. Each case below
+was run on transistors, with the bridge and the sink extracted, by ``make
+single-faults`` (run recorded in the review runs): a stuck switch or the sink
+stuck steering into N is a patch of the driver's top level that holds one gate
+net at a supply, and a stopped clock, lost VDDL, an asserted RST_N, a 10 Ohm
+short or a 100 kOhm open electrode is a bench setting. Each run is an electrode
+test, then a full-scale pulse of 2 us phases with a 1.5 us interphase, on the
+1 kOhm load with its 1 uF shorted, so that any DC through the electrodes shows
+on the resistor. Losses come 1 us into the cathodic or the anodic phase. The
+charges are taken over each phase's span, the DC as the mean load current over
+1 us of the armed rest before the cathodic phase, of the interphase and of the
+discharge after the pulse, and the largest current over the pulse. Every case
+ran at tt, and the three with the least DC margin there also at ss_cold and
+ff_hot.
+
+.. include:: single_faults.rst
+
+What this shows, and what the driver does not do:
+
+- No case drives DC through the load from a steady path but one: LS_STIM stuck
+  closed at ff_hot passes 22.2 nA in discharge, over the 10 nA criterion (0.5
+  nA at tt, 0.3 nA at ss_cold). The stuck switch joins E_STIM to X, and what
+  X leaks at 85 C, about 0.1 uA by the currents in the load and the short,
+  reaches VDD through RREP or through the pins, so HS_RET, the load and the
+  electrode short feed most of it. It stays listed in signoff/pending.
+- The open electrode reads 412 to 953 nA over the first microsecond of the
+  interphase. The cathodic phase pulls E_STIM down with X, since no load
+  current flows, and after the phase E_STIM floats in the hold and recharges
+  through the 100 kOhm electrode with about 0.2 us, about 1 pC in all at tt.
+  It is a recharge, not a steady path, but it misses the criterion as it is
+  measured, and it stays listed too.
+- A stuck-closed high or low side, or a lost clock, VDDL or reset inside a
+  phase, removes or shortens a phase: up to one phase's charge stays on the
+  electrode (0.8 to 1.9 nC here, up to 150 nC on a 150 us phase). The passive
+  discharge through the electrode short returns it: none of these faults
+  touches the short or the load, so the model's cathodic-only run (row
+  drift_cathodic, every phase's charge left, 100 pulses of 150 us at 20 Hz)
+  is their case, and it keeps the electrode within 1e-13 mV before each pulse
+  at every corner.
+- COMPLY_ERR and TEST_OPEN flag a stuck-open switch in the load's path
+  (HS_STIM, HS_RET, LS_STIM, LS_RET, S1 to S4) and the open electrode. The
+  driver does not detect a stuck-closed switch, RP stuck open, the sink stuck
+  steering into N, the electrode short SL stuck open or closed, a shorted
+  electrode, or a lost clock, VDDL or reset: the watchdog and the reset end the
+  pulse in discharge, but nothing is flagged, so a lost phase is not reported
+  to the host.
+- With SL stuck open nothing returns a pulse's imbalance: a 2 us pulse leaves
+  0.10 nC here, as the cases that keep both phases whole do (S1 to S4 stuck
+  closed), and it builds up on the electrode from pulse to pulse. With SL
+  stuck closed the load takes a quarter of the current. A 10 Ohm electrode
+  draws up to 11.2 mA, the largest current over its pulse.
+
 Model
 -----
 

@@ -513,6 +513,37 @@ Planted fault's model run that crawled (R31)
    statistics into its log, so that a slow run shows where its time went, and
    the CPU table of the README gives each fault run's time.
 
+Single faults
+-------------
+
+Discharge read before it had settled
+   The first single-fault run (HS_STIM stuck open at tt) read 10.3 nA of DC in
+   discharge, over the 10 nA criterion: its window began 0.05 us after the
+   bridge's last step into discharge, where the pins were still coming up to
+   VDD, and the current was 0.04 nA from 0.15 us later on. The discharge window
+   now begins 0.3 us after that step and the run is 0.2 us longer.
+
+Clock stop refused
+   ``signoff sim`` would not set clock_stop on the single-fault bench, because
+   the rig used it without braces and no deck named {clock_stop}; the two
+   clock-stop cases failed to run. The rig now braces it, with the same
+   behaviour.
+
+Leakage through a stuck low side (listed)
+   With LS_STIM stuck closed, 22.2 nA passes through the load in discharge at
+   ff_hot, against 0.5 nA at tt: X leaks about 0.1 uA at 85 C and reaches VDD
+   only through RREP, so the pins, the load and the electrode short carry most
+   of it. Holding X at VDD through a switch of its own in discharge, or leaving
+   the pins without HS_RET there, would take it off the load, but either
+   changes the drawn bridge or the reason HS_RET holds the pins; neither was
+   tried, and the case stays in signoff/pending.
+
+Open electrode's recharge (listed)
+   On a 100 kOhm electrode E_STIM follows X down in the cathodic phase and
+   recharges through the electrode in the interphase, 412 to 953 nA over its
+   first microsecond and about 1 pC in all. It is no steady path, but it misses
+   the criterion as measured and stays in signoff/pending.
+
 Current paths in the bridge
 ---------------------------
 

@@ -296,8 +296,12 @@ the CI run of commit 6835659, as each entry says.
    * - R27
      - The single-fault criterion.
      - serious
-     - Taken up with the single-fault cases.
-     - not built yet.
+     - DC judged on the 1 kOhm load with its 1 uF shorted, the clock running
+       and the request held; a lost phase's return judged on the model.
+     - ``make single-faults``, table in the datasheet (section Single faults):
+       every case within 10 nA but the open electrode's interphase recharge
+       (412 to 953 nA) and LS_STIM stuck closed at ff_hot (22.2 nA), both in
+       signoff/pending; lost phases returned within 1e-13 mV (drift_cathodic).
    * - R28
      - The junction row let R21's case through and left out X against the pins.
      - serious

@@ -315,3 +315,28 @@ compliance and raises no flag on the nominal load at every crossing. Both drift
 rows stay below 1e-13 mV there. The fixed 0.80 to 1.00 V window of vth_window is
 still missed at the two crossings of passives against transistors, and the item
 stays listed.
+
+Single faults (R27)
+-------------------
+
+``make single-faults JOBS=3`` ran every case of the single-fault analysis on
+transistors with the bridge and the sink extracted, three at once on a machine
+of 8 cores: 29 cases at tt, then electrode_open, ls_stim_closed and sink_on_n,
+the three of least DC margin at tt, at ss_cold and ff_hot. These 33 runs used
+the tree of commit e7fefa1, from 23:27 on 2026-12-23 to 00:31 on 2026-12-24,
+and took 158 to 598 s each. The two clock-stop cases failed to run there,
+because ``signoff sim`` refused to set clock_stop on a deck that never used
+{clock_stop}; they ran again on commit 5093822 with the rig's stop time braced
+(committed as ac6a9d7) with ``python -m analysis.single_faults --only
+clock_stop_cathodic clock_stop_anodic --least 0``, 146 and 199 s. The table is
+``doc/single_faults.rst``, written by the runner from its results, failures
+included; the datasheet's section Single faults includes it and reads it.
+
+Four runs miss the 10 nA criterion: the open electrode at all three corners
+(412 to 953 nA over the first microsecond of the interphase, the floating
+E_STIM recharging through the 100 kOhm electrode) and LS_STIM stuck closed at
+ff_hot (22.2 nA in discharge, X's leakage at 85 C fed through the pins). Both
+stay listed in signoff/pending with these figures; neither was mended, and no
+mend was tried. The other cases that were run only at tt (every other stuck
+switch, the losses and the electrode short) were not run at ss_cold or ff_hot.
+

@@ -57,7 +57,7 @@ Four planted faults are caught in the same run: bit 7 given 127 units (`tests/fa
 
 The project needs `signoff`, the sign-off tool installed on the design machines (`signoff help` describes it). It judges the benches, the layout, the model and the logic against the specification's rows in `signoff/driver.limits.toml` and `signoff/bridge.limits.toml`, copies of the locked limits. `signoff/driver.toml` holds the driver's benches, own rows, goals and planted faults, `signoff/bridge.toml` the drawn bridge, with its DRC, LVS and its row on the extracted bridge alone, and `signoff/sink.toml` the drawn sink, with its DRC, LVS, LEF, carry DNL and compliance on the extracted sink alone. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` would mean that everything that failed is listed, with its reason, in `signoff/pending`, which CI prints.
 
-`signoff run --release` was last run on each configuration on a clean clone of commit 0914396, where it ended with `SIGNOFF PASS` for the bridge and for the driver; it was not run on commit e7fefa1. What still stands is the project's own list in `signoff/pending`, which the release bars do not judge: VTH leaves its 0.80 to 1.00 V window at the crossings of passives against transistors, although the comparator still trips at least 0.31 V above the sink's knee there and the model raises no flag on the nominal load (review runs); one pulse run takes longer than the 6 minutes of the plan; N holds about 3.6 pF against the plan's 2 pF; and the single-fault cases are listed until their runs are recorded.
+`signoff run --release` was last run on each configuration on a clean clone of commit 0914396, where it ended with `SIGNOFF PASS` for the bridge and for the driver; it was not run on commit e7fefa1. What still stands is the project's own list in `signoff/pending`, which the release bars do not judge: VTH leaves its 0.80 to 1.00 V window at the crossings of passives against transistors, although the comparator still trips at least 0.31 V above the sink's knee there and the model raises no flag on the nominal load (review runs); one pulse run takes longer than the 6 minutes of the plan; N holds about 3.6 pF against the plan's 2 pF; and two single-fault cases miss the 10 nA criterion (LS_STIM stuck closed at ff_hot, 22.2 nA in discharge, and the open electrode's recharge in the interphase), not mended yet.
 
 ## Quick start
 
@@ -90,10 +90,11 @@ The datasheet (`doc/datasheet.rst`) describes the pins, the operating conditions
 | nonoverlap_mismatch | phase_gen chopping into the bridge, short | non-overlap under mismatch |
 | comply_comp | comparator with its VTH from ref_mirror, N ramped 60 mV about VTH | offset, kickback |
 | hfcs_bridge, bridge_switches, level_shift | one block with its next stage as load | capacitor swing, switch resistances, shifter delays |
+| single_fault (review runs, `make single-faults`) | whole driver on a patched copy for each single fault: an electrode test, then a pulse of 2 us phases on 1 kOhm with its 1 uF shorted | charge_net_nc, charge_cathodic_nc, charge_anodic_nc, largest_current_ma, dc_rest_na, dc_interphase_na, dc_discharge_na, comply_flags, test_open_flags |
 
 The whole-driver benches run the controller RTL (`rtl/drv_ctrl.sv`) inside ngspice through d_cosim and Icarus. Its outputs reach the level shifters through sky130_fd_sc_hd__buf_2 cells with real edges. The measurement scripts in `analysis/` read the tables that the decks write and print `name = value` lines.
 
-The design review's runs are make targets (`review-first-edge`, `review-loads`, `review-preset`, `review-duty`, `review-gap`, `review-phase`, `review-loss`, `mismatch` and `crossings`), which use `benches/review.toml` where they need review-only benches or corners. Their results, failures too, are in `doc/review_runs.rst`. The review itself is in `doc/design_review.rst`, and the failures met while building are in `doc/design_notes.rst`.
+The design review's runs are make targets (`review-first-edge`, `review-loads`, `review-preset`, `review-duty`, `review-gap`, `review-phase`, `review-loss`, `mismatch`, `crossings` and `single-faults`), which use `benches/review.toml` where they need review-only benches or corners. Their results, failures too, are in `doc/review_runs.rst`. The review itself is in `doc/design_review.rst`, and the failures met while building are in `doc/design_notes.rst`.
 
 ## CI time
 
@@ -116,7 +117,7 @@ CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI i
 | overhead | 1 | 73 s | 1.2 min |
 | level_shift, bridge_switches, logic, the logic fault | 4, 3, 1, 1 | 3 s | 0.3 min |
 
-The planted layout fault fails LVS and runs no bench. The previous CI run, of commit 0914396 on the sink's schematic, took 93 CPU-minutes; the extracted sink makes each whole-driver run slower, and one pulse run took about 12 minutes at tt in design runs with three runs sharing the cores, over the 6 minutes of the plan, which stays listed in `signoff/pending`. The single-fault cases (`make single-faults`) run outside CI.
+The planted layout fault fails LVS and runs no bench. The previous CI run, of commit 0914396 on the sink's schematic, took 93 CPU-minutes; the extracted sink makes each whole-driver run slower, and one pulse run took about 12 minutes at tt in design runs with three runs sharing the cores, over the 6 minutes of the plan, which stays listed in `signoff/pending`. The single-fault cases (`make single-faults`, 35 runs of 2.5 to 10 minutes each) run outside CI, and the datasheet's section Single faults gives their table from the run that the review runs record.
 
 ## Layout of the repository
 
