@@ -5,8 +5,8 @@ import os
 
 import numpy as np
 
-from analysis.waveform import (MeasurementError, crossings, high_windows, main_guard, mean_over, read_table, report,
-                               spice_number)
+from analysis.waveform import (MeasurementError, crossings, high_windows, load_ohm, main_guard, mean_over, read_table,
+                               report, supply, table_path)
 
 COLUMNS = ["v(e_stim)", "v(e_ret)", "v(load_mid)", "v(xdut.x)", "v(xdut.p1)", "v(xdut.p2)", "v(xdut.n)",
            "v(xdut.steer)", "v(xdut.s1)", "v(xdut.s2)", "v(xdut.lss)", "v(xdut.lsr)", "v(xdut.vb)", "v(xdut.vcas)",
@@ -277,18 +277,14 @@ def main():
     parser.add_argument("--load-ohm", type=float, default=None, help="load in Ohm; default $SIGNOFF_RLOAD, else 1k")
     parser.add_argument("--code", type=int, default=None, help="DAC code; default $SIGNOFF_CODE, else 255")
     args = parser.parse_args()
-    path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pulse.txt")
-    vdd = args.vdd if args.vdd is not None else float(os.environ.get("SIGNOFF_VDD", "nan"))
-    if not vdd > 0:
-        raise MeasurementError("no supply voltage: give --vdd or set SIGNOFF_VDD")
-    load_ohm = args.load_ohm if args.load_ohm is not None else spice_number(os.environ.get("SIGNOFF_RLOAD", "1k"))
-    if not load_ohm > 0:
-        raise MeasurementError(f"load of {load_ohm} Ohm is not positive")
+    path = table_path(args.table, "pulse.txt")
+    vdd = supply(args.vdd, "vdd")
+    load = load_ohm(args.load_ohm)
     code = args.code if args.code is not None else int(float(os.environ.get("SIGNOFF_CODE", "255")))
     if not 0 < code < 256:
         raise MeasurementError(f"code {code} is outside 1 to 255")
-    print(f"reading {path} for code {code} on {load_ohm:g} Ohm")
-    report(figures(read_table(path, COLUMNS), vdd, load_ohm, code * LSB_MA))
+    print(f"reading {path} for code {code} on {load:g} Ohm")
+    report(figures(read_table(path, COLUMNS), vdd, load, code * LSB_MA))
 
 
 if __name__ == "__main__":

@@ -6,11 +6,11 @@ over each phase's span, and DC from its mean over one microsecond of each state 
 """
 
 import argparse
-import os
 
 import numpy as np
 
-from analysis.waveform import MeasurementError, crossings, main_guard, mean_over, read_table, report, spice_number
+from analysis.waveform import (MeasurementError, crossings, load_ohm, main_guard, mean_over, read_table, report, supply,
+                               table_path)
 
 COLUMNS = ["v(e_stim)", "v(e_ret)", "v(comply_err)", "v(test_open)", "v(test_done)"]
 
@@ -71,15 +71,10 @@ def main():
     parser.add_argument("--vddl", type=float, default=None, help="logic supply in V; default $SIGNOFF_VDDL")
     parser.add_argument("--load-ohm", type=float, default=None, help="load in Ohm; default $SIGNOFF_RLOAD, else 1k")
     args = parser.parse_args()
-    path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "single_fault.txt")
-    vddl = args.vddl if args.vddl is not None else float(os.environ.get("SIGNOFF_VDDL", "nan"))
-    if not vddl > 0:
-        raise MeasurementError("no logic supply: give --vddl or set SIGNOFF_VDDL")
-    load_ohm = args.load_ohm if args.load_ohm is not None else spice_number(os.environ.get("SIGNOFF_RLOAD", "1k"))
-    if not load_ohm > 0:
-        raise MeasurementError(f"load of {load_ohm} Ohm is not positive")
-    print(f"reading {path} on {load_ohm:g} Ohm")
-    report(figures(read_table(path, COLUMNS), vddl, load_ohm))
+    path = table_path(args.table, "single_fault.txt")
+    load = load_ohm(args.load_ohm)
+    print(f"reading {path} on {load:g} Ohm")
+    report(figures(read_table(path, COLUMNS), supply(args.vddl, "vddl"), load))
 
 
 if __name__ == "__main__":

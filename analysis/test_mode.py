@@ -1,10 +1,9 @@
 """Figures of the electrode test from the test-mode benches' table."""
 
 import argparse
-import os
 
 from analysis import pulse
-from analysis.waveform import MeasurementError, crossings, main_guard, read_table, report, spice_number
+from analysis.waveform import MeasurementError, crossings, load_ohm, main_guard, read_table, report, supply, table_path
 
 COLUMNS = ["v(clk)", "v(test)", "v(test_open)", "v(test_done)"]
 # The test's bursts run 8 cycles, so its phase windows are about 0.8 us long.
@@ -48,13 +47,6 @@ def burst_bias(table, vdd, load_ohm):
     return result
 
 
-def supply(option, name):
-    value = option if option is not None else float(os.environ.get(f"SIGNOFF_{name.upper()}", "nan"))
-    if not value > 0:
-        raise MeasurementError(f"no {name} voltage: give --{name} or set SIGNOFF_{name.upper()}")
-    return value
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("figure", choices=["flag_cycles", "false_flags"],
@@ -64,7 +56,7 @@ def main():
     parser.add_argument("--vdd", type=float, default=None, help="supply in V; default $SIGNOFF_VDD")
     parser.add_argument("--load-ohm", type=float, default=None, help="load in Ohm; default $SIGNOFF_RLOAD, else 1k")
     args = parser.parse_args()
-    path = args.table or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "test_mode.txt")
+    path = table_path(args.table, "test_mode.txt")
     vddl = supply(args.vddl, "vddl")
     print(f"reading {path}")
     if args.figure == "flag_cycles":
@@ -73,12 +65,9 @@ def main():
 
     # measure the bursts on a load that must pass
     vdd = supply(args.vdd, "vdd")
-    load_ohm = args.load_ohm if args.load_ohm is not None else spice_number(os.environ.get("SIGNOFF_RLOAD", "1k"))
-    if not load_ohm > 0:
-        raise MeasurementError(f"load of {load_ohm} Ohm is not positive")
     table = read_table(path, COLUMNS + pulse.BIAS_COLUMNS)
     report({"false_flags": false_flags(table, vddl)})
-    report(burst_bias(table, vdd, load_ohm))
+    report(burst_bias(table, vdd, load_ohm(args.load_ohm)))
 
 
 if __name__ == "__main__":

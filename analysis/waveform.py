@@ -97,6 +97,27 @@ def report(figures):
         print(f"{name} = {value:.6g}")
 
 
+def table_path(option, name):
+    """A deck's table: the one given, or NAME in the run's folder $SIGNOFF_DIR."""
+    return option or os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def supply(option, name):
+    """A supply in V: the one given, or $SIGNOFF_NAME, which the run sets."""
+    value = option if option is not None else float(os.environ.get(f"SIGNOFF_{name.upper()}", "nan"))
+    if not value > 0:
+        raise MeasurementError(f"no {name} voltage: give --{name} or set SIGNOFF_{name.upper()}")
+    return value
+
+
+def load_ohm(option):
+    """The load in Ohm: the one given, or $SIGNOFF_RLOAD, else 1 kOhm."""
+    value = option if option is not None else spice_number(os.environ.get("SIGNOFF_RLOAD", "1k"))
+    if not value > 0:
+        raise MeasurementError(f"load of {value} Ohm is not positive")
+    return value
+
+
 def main_guard(function):
     """Run a script's main, turning a measurement error into a message and exit code 1."""
     try:
