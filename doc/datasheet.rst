@@ -128,7 +128,8 @@ electrodes (powerup bench).
 
 A pulse starts when PHASE leaves 00. The controller latches CODE, enables the
 selected bits of the sink into their dump and opens the electrode short. The
-enable moves the sink's bias by a few millivolts, which settles with about 1 us,
+enable moves the sink's bias by a few millivolts, which settles with about 1 us
+(pulse bench design runs, design notes),
 so you should ask for interphase (11) at least 1.5 us before the first active
 phase; the electrode test arms for two cycles only, and after that arm the load
 current averaged over each clock period stays within 0.13% of its burst's mean
@@ -337,10 +338,11 @@ These items stand open in the sign-off, and you may meet them:
 - The replica in the pre-set stands for the 1 kOhm bench load, so other loads
   settle over the first 10 to 20 ns of each phase (Using the driver).
 - N holds 3.5 to 3.7 pF to ground with the sink and the bridge drawn, against
-  the plan's 2 pF (model bench's block figure c_n_pf). Each picofarad takes 1%
-  of the load current during each capacitor ramp and gives it back just after
-  the next edge, so the load current between edges sits about 3.5% below its
-  period's mean, which the load-flatness row includes.
+  the plan's 2 pF (model bench's block figure c_n_pf, CI run of e7fefa1). Each
+  picofarad takes 1% of the load current during each capacitor ramp and gives
+  it back just after the next edge, so by that estimate the load current
+  between edges sits about 3.5% below its period's mean, which the
+  load-flatness row includes.
 - The sink's steering kick cancellation is sized at full scale. At low codes it
   gives back more charge than the select lines couple into VB, about 1.7 mV at
   code 1 by estimate (no bench has read it), which would read as a current

@@ -252,7 +252,8 @@ Forced discharge closed S4 before LS_RET had opened
    are now asked for only while both low sides are open, the same condition
    that lets S4 close beside S2. The row then read 6.4, 5.0 and 7.8 ns, and the
    other phase_gen rows held (phase_gen bench at tt, ss_cold and ff_hot, design
-   runs).
+   runs); with the condition later drawn as one NOR and an inverter instead of
+   three gates, 6.5, 5.0 and 7.8 ns (the same runs again).
 
 Top level
 ---------
@@ -414,6 +415,13 @@ Dump strap under the MIM plates
    shrank from 6.9 to 4.9 um, which the schematic's XCAPVCAS2 follows; the
    script stops if the two differ.
 
+Planted fault no longer applied
+   msb_short_unit patched the old dac_sink.spice and layout script, and no
+   longer applied once the cell changed. It was written again for the new
+   files with its deliberate-bug header; with it the sink's LVS still passes and
+   the carry DNL reads -1.31 LSB at tt (sink configuration on a patched copy,
+   design run), and the driver's sign-off catches it.
+
 Finger merge on parameter expressions
    The new cell gives its cascodes m={2*units}, which the finger merge could
    not read, since it took only a bare parameter name. It now evaluates the
@@ -531,7 +539,7 @@ Clock stop refused
 
 Leakage through a stuck low side (listed)
    With LS_STIM stuck closed, 22.2 nA passes through the load in discharge at
-   ff_hot, against 0.5 nA at tt: X leaks about 0.1 uA at 85 C and reaches VDD
+   ff_hot, against 0.5 nA at tt (make single-faults, run in the review runs): X leaks about 0.1 uA at 85 C and reaches VDD
    only through RREP, so the pins, the load and the electrode short carry most
    of it. Holding X at VDD through a switch of its own in discharge, or leaving
    the pins without HS_RET there, would take it off the load, but either
@@ -541,7 +549,7 @@ Leakage through a stuck low side (listed)
 Open electrode's recharge (listed)
    On a 100 kOhm electrode E_STIM follows X down in the cathodic phase and
    recharges through the electrode in the interphase, 412 to 953 nA over its
-   first microsecond and about 1 pC in all. It is no steady path, but it misses
+   first microsecond and about 1 pC in all (the same run). It is no steady path, but it misses
    the criterion as measured and stays in signoff/pending.
 
 Current paths in the bridge

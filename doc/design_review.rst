@@ -165,9 +165,12 @@ the README names. The others come from the review runs in ``doc/review_runs.rst`
    * - R14
      - The watchdog closed S3 and S4 directly, past the interlock.
      - minor
-     - The forced discharge goes through the same interlocks.
+     - The forced discharge goes through the same interlocks, and outside
+       chopping S3 and S4 are asked for only while both low sides are open,
+       since with the extracted sink S4 could still race LS_RET there (design
+       notes).
      - rows forced_discharge_order and forced_discharge_sink; rows
-       clock_loss_discharge and vddl_loss_discharge. Met: S4 closes 0.75 to 1.66 ns after S2 and LS_RET are off, S2 opens with 0.02 to 3.8% of full scale left on N (row forced_discharge_sink), and the electrodes are shorted 366 to 1080 ns after the loss.
+       clock_loss_discharge and vddl_loss_discharge. Met: S4 closes 0.75 to 1.66 ns after S2 and LS_RET are off, S2 opens with 0.02 to 3.8% of full scale left on N (row forced_discharge_sink), and the electrodes are shorted 366 to 1080 ns after the loss. With the extracted sink one run read -13.5 ns at ff_hot; after the fix the row reads 5.0 to 7.8 ns (CI run named in the README).
    * - R15
      - One decision kicked VTH by about 100 mV, and the offset against the real
        VTH was 60 to 78 mV at ff_hot against the 30 mV row.
@@ -270,7 +273,10 @@ the CI run of commit 6835659, as each entry says.
      - Each switch measured alone.
      - rows model_n_agreement and model_swing_agreement (model bench), met at
        every corner in the model branch's runs (23.7 to 30.5 mV, 0.36 to
-       0.81%), before the hold was merged.
+       0.81%), before the hold was merged. With the extracted sink the N row
+       read 55.1 mV at ss_cold until the model took N's capacitance (R33); it
+       then read 3.8 to 13.9 mV and the swing 0.34 to 1.37% (CI run of
+       e7fefa1).
    * - R24
      - One via4 carried each capacitor's whole current.
      - serious
@@ -282,17 +288,19 @@ the CI run of commit 6835659, as each entry says.
      - A tail net a unit would leave 765 unmerged devices.
      - serious
      - Each unit's tail strapped to its bit's tail net.
-     - LVS of the sink, SIGNOFF PASS in the CI run of 6835659. Open: with the
-       extracted sink the driver's sign-off took 212 CPU-minutes there
-       (signoff/pending).
+     - LVS of the sink, SIGNOFF PASS in the CI run of 6835659, where the
+       driver's sign-off on the extracted sink took 212 CPU-minutes. With the
+       steering cell of R30 the whole CI of commit e7fefa1, the driver on the
+       extracted sink, took 111.7 CPU-minutes (README).
    * - R26
      - msb_short_unit would not reach the extracted sink, and strap drops are
        invisible to an operating point.
      - serious
      - The fault patches the layout script too, and the script prints the
        strap-drop carry DNL.
-     - planted fault in the driver configuration; layout script's figure
-       -0.0004 LSB against 0.05.
+     - planted fault in the driver configuration, written again for the new
+       cell and caught in the CI run of e7fefa1; the layout script's strap-drop
+       figure -0.0004 LSB against 0.05.
    * - R27
      - The single-fault criterion.
      - serious
