@@ -154,6 +154,15 @@ def schematic_bits():
     return found
 
 
+def schematic_size(name):
+    """Width and length of one device of the schematic's top level."""
+    text = (ROOT / "circuits" / "dac_sink.spice").read_text()
+    found = re.search(rf"^{name} .* w=([\d.]+) l=([\d.]+)", text, re.MULTILINE)
+    if not found:
+        sys.exit(f"error: the schematic has no {name} with w and l")
+    return float(found.group(1)), float(found.group(2))
+
+
 def schematic_capacitors():
     """Width and length of each VCAS decoupling unit in the schematic, by instance."""
     text = (ROOT / "circuits" / "dac_sink.spice").read_text()
@@ -350,10 +359,9 @@ DECODE = [
 ]
 
 # The steering kick cancellation has a row of its own, so that SN alone of the decode's nets meets VB and VCAS.
-STEER_CANCEL = [
-    ("XSTEERK", "n", 1, 1, 14, "SN", "VB", "SN", "VSS"),
-    ("XSTEERC", "n", 1, 16, 15, "SN", "VCAS", "SN", "VSS"),
-]
+# Its sizes are the schematic's, which sets them on the extracted sink.
+STEER_CANCEL = [(name, "n", 1, *schematic_size(name), "SN", gate, "SN", "VSS")
+                for name, gate in (("XSTEERK", "VB"), ("XSTEERC", "VCAS"))]
 PORTS = ["VDD", "VSS", "N", "VB", "VCAS"] + [f"B{bit}" for bit in range(8)] + ["DEN", "STEER"]
 
 # Draw the steering logic along the left side, bit 7 at the bottom
