@@ -193,8 +193,9 @@ Xrequest2 run2_n run request2 VDD VSS phase_nand2
 * Outside chopping S3 and S4 are asked for only while both low sides are open (R14): when the watchdog
 * clears the register with S2 open, S2 and S4 are asked for at once, and S4 would otherwise close through
 * its interlock before LS_RET has opened.
-Xbypass replica_n low_on bypass VDD VSS phase_nor2
-Xbypass_n bypass bypass_n VDD VSS phase_inv
+Xreplica replica_n replica VDD VSS phase_inv
+Xlow_off low_on low_off VDD VSS phase_inv
+Xbypass_n replica low_off bypass_n VDD VSS phase_nand2
 Xrequest3 run2_n bypass_n request3 VDD VSS phase_nand2
 Xrequest4 run1_n bypass_n request4 VDD VSS phase_nand2
 
