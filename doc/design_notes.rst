@@ -252,8 +252,10 @@ Forced discharge closed S4 before LS_RET had opened
    are now asked for only while both low sides are open, the same condition
    that lets S4 close beside S2. The row then read 6.4, 5.0 and 7.8 ns, and the
    other phase_gen rows held (phase_gen bench at tt, ss_cold and ff_hot, design
-   runs); with the condition later drawn as one NOR and an inverter instead of
-   three gates, 6.5, 5.0 and 7.8 ns (the same runs again).
+   runs). Drawn later as one NOR and an inverter instead of three gates, the
+   same condition read 6.5, 5.0 and 7.8 ns with every phase_gen row met, but
+   it moved the first edge, and load_flatness at ss_cold read 8.38% against
+   6.82% (CI runs of 0aab3bb and d441c02), so the three gates stay.
 
 Top level
 ---------
