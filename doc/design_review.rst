@@ -21,13 +21,17 @@ results table of the README and in the datasheet, each with the run that made it
        mirror units dump their gate charge onto VB at each phase start, so the
        sink ran at 1.5 to 2 mA for several hundred ns.
      - serious
-     - Each bit steers between N and a dump through a complementary cascode pair.
-       The DAC is enabled into the dump before the first pre-set and stays on to
-       the end of the pulse, and VB and VCAS are decoupled. The first cut still
-       leaves a residue of 7 to 17 mV on VB 200 ns after the enable, so the host
-       arms the DAC with an interphase request at least 1.5 us ahead.
+     - Each bit steers between N and a dump, first through a complementary
+       cascode pair and now through a switch pair above a fixed-gate cascode
+       (R30). The DAC is enabled into the dump before the first pre-set and
+       stays on to the end of the pulse, VB and VCAS are decoupled, and
+       kick-cancel devices on each bit's enable take back the mirrors' release.
+       The first cut still left 7 to 17 mV on VB 200 ns after the enable, so the
+       host arms the DAC with an interphase request at least 1.5 us ahead.
      - pulse bench: flatness_pct from the first edge of each phase, and
-       vb_excursion_mv and vcas_excursion_mv over the pulse
+       vb_excursion_mv and vcas_excursion_mv over the pulse; after the test
+       mode's two-cycle arm, rows test_arm_vcas_shift and
+       test_arm_period_current (R32)
    * - R2
      - X and N floated between phases, so the first edge of a phase started from
        any level, and the load current settled with the load resistance times the
