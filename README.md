@@ -25,7 +25,7 @@ The bridge and the sink are drawn (`layout/hfcs_bridge.py`, `layout/dac_sink.py`
 
 ## Status of this commit
 
-Every driver bench now simulates the bridge and the sink from their extracted layouts. The sink steers each unit with a switch pair above a fixed-gate cascode, and returns the drawn cell's coupling of each steering edge into its bias, so its bias no longer moves with its steering (design review R30). The model takes N's capacitance, and the watchdog's forced discharge waits for both low sides before it closes S3 and S4. The results below come from the CI run of commit e7fefa1, which includes all of this. The commits after it add the single-fault runs and their records, the datasheet's levels of the extracted sink and the documents, and change no circuit or row; the one bench file that they change, the rig, now writes the clock's stop time in braces with the same behaviour. The CI run of commit d441c02, the last before this text, also ended with `SIGNOFF PASS` for all three configurations on a clean clone with an empty HOME, with every row's figure as in the tables below.
+Every driver bench now simulates the bridge and the sink from their extracted layouts. The sink steers each unit with a switch pair above a fixed-gate cascode, and returns the drawn cell's coupling of each steering edge into its bias, so its bias no longer moves with its steering (design review R30). The model takes N's capacitance, and the watchdog's forced discharge waits for both low sides before it closes S3 and S4. The results below come from the CI run of commit e7fefa1, which includes all of this. The commits after it add the single-fault runs and their records, the datasheet's levels of the extracted sink and the documents, and change no circuit or row; the one bench file that they change, the rig, now writes the clock's stop time in braces with the same behaviour. The CI runs of commits d441c02 and 3e2a903, the last code before this text (the commits after it change only documents), also ended with `SIGNOFF PASS` for all three configurations on a clean clone with an empty HOME, with every row's figure as in the tables below.
 
 ## Results
 
@@ -98,7 +98,7 @@ The design review's runs are make targets (`review-first-edge`, `review-loads`, 
 
 ## CI time
 
-CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI is held to 120 CPU-minutes. The CI run of commit e7fefa1 on 8 cores took 111.7 CPU-minutes in all (109.8 user and 1.9 system): the bridge's sign-off 45 CPU-seconds, the driver's 6480 and the sink's 112, and the build and the tests about a minute. It took 1498 s of wall time. The CI run of commit d441c02, with the cores to itself, took 81.3 CPU-minutes (79.8 user and 1.5 system: the bridge 38 CPU-seconds, the driver 4668 and the sink 120) and 915 s of wall time, with the same figures, so the sum moves by about a third with how the runs share the cores; the budget is held against the larger sum. The runs of the driver's sign-off, each a single ngspice, Icarus or OpenROAD run on one thread, took these wall times with the other runs, and three single-fault runs outside CI, sharing the 8 cores, so each run's wall time reads long; the CPU sum above is the budget's figure:
+CI may run on a machine with 2 cores and stops at 120 minutes, so the whole CI is held to 120 CPU-minutes. The CI run of commit e7fefa1 on 8 cores took 111.7 CPU-minutes in all (109.8 user and 1.9 system): the bridge's sign-off 45 CPU-seconds, the driver's 6480 and the sink's 112, and the build and the tests about a minute. It took 1498 s of wall time. The CI runs that followed, each with the cores to itself, took 81.3 CPU-minutes and 915 s of wall time (commit d441c02: the bridge 38 CPU-seconds, the driver 4668 and the sink 120), 86.6 CPU-minutes and 959 s (commit 0aab3bb, whose one-gate change to phase_gen was reverted, design notes) and 79.0 CPU-minutes and 871 s (commit 3e2a903: the bridge 41 CPU-seconds, the driver 4556 and the sink 91), the first and last with the same figures as above. The sum moves by about a third with how the runs share the cores, and every run stayed within the 120 CPU-minutes; the budget is held against the largest sum. The runs of the driver's sign-off, each a single ngspice, Icarus or OpenROAD run on one thread, took these wall times with the other runs, and three single-fault runs outside CI, sharing the 8 cores, so each run's wall time reads long; the CPU sum above is the budget's figure:
 
 | Bench | Runs | Longest run | Sum of wall times |
 |---|---|---|---|
