@@ -11,7 +11,8 @@ CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: all deps cosim venv layout layout-png test pulse dnl test_open test_nominal bench corners signoff clean \
 	model logic flow figures \
-	review-preset review-duty review-loads review-phase review-loss review-first-edge review-gap mismatch crossings single-faults
+	review-preset review-duty review-loads review-phase review-loss review-first-edge review-gap \
+	mismatch crossings single-faults
 
 all: deps cosim venv layout
 
@@ -105,7 +106,9 @@ corners: all
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/crossings.toml
 	signoff run signoff/bridge.toml
+	signoff run signoff/sink.toml
 
 # design review runs, each recorded in doc/review_runs.rst
 review-preset: all

@@ -19,6 +19,7 @@ BRIDGE = "extracted bridge"
 SINK = "extracted sink"
 LEVELS = {
     "pulse": BOTH,
+    "short_pulse": BOTH,
     "overhead": BOTH,
     "test_open": BOTH,
     "test_nominal": BOTH,

@@ -196,17 +196,24 @@ def bias_figures(table, vdd, windows, load_ohm):
     return result, {"vcas_shift_mv": shift_found, "period_current_pct": deviation_found}
 
 
-def flatness(time, current, start, end, edges, setting):
-    """Largest error of the load current against its setting, in %, outside EDGE_GUARD of every edge."""
+def flatness(time, current, start, end, edges, setting, from_start=False):
+    """Largest error of the load current against its setting, in %, outside EDGE_GUARD of every edge.
+
+    With from_start, the current interpolated exactly EDGE_GUARD after start counts too. After a phase's
+    first edge the error decays smoothly from there, and steps of up to 4 ns would otherwise skip its peak.
+    """
     keep = (time > start + EDGE_GUARD) & (time < end - EDGE_GUARD)
     for edge in edges:
         keep &= np.abs(time - edge) > EDGE_GUARD
     if np.count_nonzero(keep) < MIN_SAMPLES:
         raise MeasurementError("too few samples left between the switching edges")
-    return float(np.max(np.abs(current[keep] - setting)) / setting * 100)
+    values = current[keep]
+    if from_start:
+        values = np.append(values, np.interp(start + EDGE_GUARD, time, current))
+    return float(np.max(np.abs(values - setting)) / setting * 100)
 
 
-def figures(table, vdd, load_ohm, setting_ma):
+def figures(table, vdd, load_ohm, setting_ma, overhead=True):
     time = table["time"]
     load_current = (table["v(e_ret)"] - table["v(load_mid)"]) / load_ohm
     windows, glitches = phase_windows(table, vdd)
@@ -227,7 +234,7 @@ def figures(table, vdd, load_ohm, setting_ma):
             raise MeasurementError(f"only {len(edges)} chopping edges in the {kind} window")
         current = sign * load_current
         setting = setting_ma * 1e-3
-        first = max(first, flatness(time, current, start, edges[0], [], setting))
+        first = max(first, flatness(time, current, start, edges[0], [], setting, from_start=True))
         chop = max(chop, flatness(time, current, edges[0] - EDGE_GUARD, end, edges, setting))
     result["flatness_first_pct"] = first
     result["flatness_chop_pct"] = chop
@@ -245,14 +252,15 @@ def figures(table, vdd, load_ohm, setting_ma):
     result["cap_swing_v"] = float(max(swing_1.max(), swing_2.max()))
 
     # overhead over whole clock periods of the cathodic phase
-    start, end = windows["cathodic"]
-    periods = int((end - start - 2 * SETTLE) / CLOCK_PERIOD)
-    if periods < 10:
-        raise MeasurementError("the cathodic window is too short for the overhead")
-    span = (start + SETTLE, start + SETTLE + periods * CLOCK_PERIOD)
-    supply = -mean_over(time, table["i(vsupply)"], *span) - mean_over(time, table["i(vlogic)"], *span)
-    stimulus = mean_over(time, load_current, *span)
-    result["overhead_ua"] = (supply - stimulus) * 1e6
+    if overhead:
+        start, end = windows["cathodic"]
+        periods = int((end - start - 2 * SETTLE) / CLOCK_PERIOD)
+        if periods < 10:
+            raise MeasurementError("the cathodic window is too short for the overhead")
+        span = (start + SETTLE, start + SETTLE + periods * CLOCK_PERIOD)
+        supply = -mean_over(time, table["i(vsupply)"], *span) - mean_over(time, table["i(vlogic)"], *span)
+        stimulus = mean_over(time, load_current, *span)
+        result["overhead_ua"] = (supply - stimulus) * 1e6
 
     # bias excursion from the DAC enable to the end of the pulse
     span = (windows["cathodic"][0] - 500e-9, windows["anodic"][1])
@@ -276,6 +284,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=None, help="supply in V; default $SIGNOFF_VDD")
     parser.add_argument("--load-ohm", type=float, default=None, help="load in Ohm; default $SIGNOFF_RLOAD, else 1k")
     parser.add_argument("--code", type=int, default=None, help="DAC code; default $SIGNOFF_CODE, else 255")
+    parser.add_argument("--short", action="store_true",
+                        help="phases of 2 us, too short for the overhead, which is then left out")
     args = parser.parse_args()
     path = table_path(args.table, "pulse.txt")
     vdd = supply(args.vdd, "vdd")
@@ -284,7 +294,7 @@ def main():
     if not 0 < code < 256:
         raise MeasurementError(f"code {code} is outside 1 to 255")
     print(f"reading {path} for code {code} on {load:g} Ohm")
-    report(figures(read_table(path, COLUMNS), vdd, load, code * LSB_MA))
+    report(figures(read_table(path, COLUMNS), vdd, load, code * LSB_MA, overhead=not args.short))
 
 
 if __name__ == "__main__":

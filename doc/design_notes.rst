@@ -315,6 +315,14 @@ Flatness windows of the pulse script
    only about 7 points, and the script asked for 10, so it failed on the pulse at
    tt. It now asks for 5.
 
+First edge read late
+   The first-edge figure took the largest sample more than 10 ns after the low
+   side closed, and with steps of up to 4 ns that sample came up to 4 ns late on
+   a decay of about 8 ns: 10.7% against 12.2% read at 10 ns with slow devices at
+   85 C and 3.0 V, resistors and capacitors high (short_pulse bench on commit
+   96e51f7, while designing). The script now also counts the current
+   interpolated exactly 10 ns after the first edge.
+
 STEER pulse before reset
    At power-up the first cut's retiming flops started in any state, and STEER was
    high for 50 ns before reset in the pulse bench at tt. The hand-written

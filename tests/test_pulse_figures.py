@@ -182,3 +182,24 @@ def test_missing_column_fails(tmp_path):
     path = write_table(tmp_path / "pulse.txt", columns)
     with pytest.raises(MeasurementError):
         read_table(path, pulse.COLUMNS)
+
+
+@pytest.mark.parametrize("excess", [0.12, 0.05])
+def test_first_edge_read_at_its_guard(tmp_path, excess):
+    print(f"first-edge excess {excess} decaying with 8 ns, sampled 3 ns before and 1 ns after the guard")
+    columns = pulse_columns()
+    time = columns["time"]
+    start = CATHODIC[0]
+    after = time - start
+    decay = np.where((after > 0) & (after < 30e-9), excess * 1e-3 * np.exp(-after / 8e-9), 0.0)
+    columns["v(e_ret)"] = columns["v(e_ret)"] + decay * 1e3
+
+    # keep only the samples of a 4 ns step over the first 30 ns, at 3, 7, 11, 15 ns and so on
+    gap = (after > 0.5e-9) & (after < 30e-9) & ~np.isclose(np.mod(after - 3e-9, 4e-9), 0, atol=0.2e-9)
+    columns = {name: values[~gap] for name, values in columns.items()}
+    path = write_table(tmp_path / "pulse.txt", columns)
+    result = pulse.figures(read_table(path, pulse.COLUMNS), VDD, 1000.0, 1.0)
+
+    # The window opens where STEER crosses mid-swing, half a sample before the step.
+    assert result["flatness_first_pct"] == pytest.approx(excess * 100 * np.exp(-9.5 / 8), rel=0.06)
+
