@@ -22,10 +22,11 @@ XC1 P1 X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55
 XC2 P2 X sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=55 mult=55
 
 * Replica electrode for the pre-set
-* RREP (1.23 kOhm at tt) stands above the 1 kOhm electrode and its switches, so that X starts low by the
-* pin side's share of charge. RP is close to the high side and low side in series.
+* RREP (1.04 kOhm at tt) and RP stand about 60 Ohm above the 1 kOhm electrode and its switches at tt, so
+* that X starts low by the pin side's share of charge. Keep RREP short, because it moves with the resistor
+* corner and temperature while the electrode does not.
 XRP RREP_TOP RP_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=1.45 as=1.45 pd=10.29 ps=10.29 m=8 mult=8
-XRREP RREP_TOP X VSS sky130_fd_pr__res_high_po w=2.85 l=9.5
+XRREP RREP_TOP X VSS sky130_fd_pr__res_high_po w=2.85 l=7.9
 
 * Capacitor switches to N
 * Each NMOS sits in the substrate and each PMOS n-well is tied to X.

@@ -323,6 +323,25 @@ First edge read late
    96e51f7, while designing). The script now also counts the current
    interpolated exactly 10 ns after the first edge.
 
+First edge high with resistors high and hot
+   With RREP of 2.85 by 9.5 the pre-set held X 0.24 V (tt) to 0.46 V under the
+   level that the load holds while chopping, and the load carried the
+   difference as excess current that decays with about 8 ns through the
+   capacitance at X, P1, P2, N and the pins. 10 ns after the first edge it read
+   12.2% over the setting with slow devices at 85 C and 3.0 V and 11.2% with
+   fast devices at 85 C and 5.5 V, both with resistors and capacitors high,
+   against 4.1% at tt (short_pulse bench on commit 96e51f7, while designing).
+   RREP moves about 15% with the resistor corner and 0.05% a degree, while the
+   electrode is fixed, so the offset that stood for the pins' charge at tt grew
+   with it. Neither corner of the sign-off nor the crossing runs of each block's
+   bench had met that pairing. RREP is now 2.85 by 7.9 (1.04 kOhm at tt) and
+   puts X within 0.25 V of the load's level everywhere run, with errors 10 ns
+   after the first edge of -0.6% (tt), +3.1% (ss_cold), -3.3% (ff_hot), +6.1%
+   and +5.1% at the two crossings above, and -5.1% with slow devices at -20 C
+   and 3.0 V with resistors and capacitors low (same bench, while designing).
+   No poly, diffusion or metal resistor of the kit spreads less, so the
+   replica's level is centred between its corners.
+
 STEER pulse before reset
    At power-up the first cut's retiming flops started in any state, and STEER was
    high for 50 ns before reset in the pulse bench at tt. The hand-written
@@ -573,9 +592,10 @@ designing). A top plate carries the sum of its two switches, and the X plate is
 given the sum of every device on X, which bounds it. The RMS is taken over a
 10 us phase, and for the replica over its 100 ns pre-set. The hold between
 phases will close RP with S1, S3 and S4 and charge X, P1, P2 and N to VDD through
-RREP, which draws at most VDD / RREP as it starts. With the 1.08 kOhm that RREP
-shows in the same run's pre-set this is 5.1 mA, which sets the replica path. VDD
-is drawn for it and the high side's peak together.
+RREP, which draws at most VDD / RREP as it starts. With the 0.92 kOhm that the
+kit's model gives RREP at ff_hot since it was shortened to 7.9 um this is 6.0
+mA, which sets the replica path. VDD is drawn for it and the high side's peak
+together.
 
 The kit's technology LEF (sky130_fd_sc_hd__nom.tlef) gives an average limit at
 90 C for each cut in mA a cut and for each metal in mA per um of width, and an
@@ -657,17 +677,17 @@ the least margin on its peak (1.37), then the top-plate drops (1.47).
      - met2 2.8 mA/um
      - met2 trunks 5 um wide
    * - VDD
-     - 6.5 (4.6 in the run)
+     - 7.4 (4.6 in the run, with RREP 9.5 um long)
      - 1.01
      - met2 2.8 mA/um
      - met2 trunk 4 um wide
    * - RP and RREP_TOP
-     - 5.1 (4.4 in the run)
+     - 6.0 (4.4 in the run, with RREP 9.5 um long)
      - 1.38
      - met2 2.8 mA/um, via2 0.48 mA a cut
      - RP's 3 um stubs with 70 via2 onto VDD and onto RREP_TOP, met2 trunk 4 um wide
    * - RREP contacts
-     - 5.1
+     - 6.0
      - 1.38
      - mcon 0.36, via1 0.29 and via2 0.48 mA a cut, met3 6.8 mA/um
      - at each end 48 mcon, 48 via1, 35 via2 and a 2 um met3 stub, with li1 over the whole head

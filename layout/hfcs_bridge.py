@@ -26,7 +26,7 @@ DEVICES = {
 
 # Replica resistor, high-resistance poly from RREP_TOP to X
 RREP_WIDTH = 2.85
-RREP_LENGTH = 9.5
+RREP_LENGTH = 7.9
 RREP_ENDS = ("RREP_TOP", "X")
 
 # Capacitor shorts and the replica switch, whose peaks reach 1.3 to 1.5 mA a strip
