@@ -11,7 +11,7 @@ CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: all deps cosim venv layout layout-png test pulse dnl test_open test_nominal bench corners signoff clean \
 	model logic flow figures \
-	review-preset review-duty review-loads review-phase review-loss review-first-edge review-gap \
+	review-preset review-duty review-loads review-phase review-loss review-first-edge review-gap review-edges review-powerup \
 	mismatch crossings single-faults
 
 all: deps cosim venv layout
@@ -134,6 +134,15 @@ review-first-edge: all
 
 review-gap: all
 	signoff sim $(REVIEW) conduction_gap --corner $(CORNERS) --schematic --out build/review/gap
+
+# first edges of the short pulse on other loads, and with no capacitance at the pins
+review-edges: all
+	signoff sim $(REVIEW) short_pulse --corner tt --at rload=500,1.5k,2k --out build/review/edge_loads
+	signoff sim $(REVIEW) short_pulse --corner $(CORNERS),slow_hot,fast_passives_high --at cpin=0 --out build/review/edge_no_pins
+
+# the first pulse after a fast power-up, sent sooner than the datasheet's wait
+review-powerup: all
+	signoff sim $(CONFIG) powerup_pulse --corner $(CORNERS) --at wait=5u,10u,20u --out build/review/powerup
 
 # single-fault safety: every case at tt, those of least margin at ss_cold and ff_hot, outside CI
 JOBS ?= 2

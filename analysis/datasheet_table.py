@@ -26,6 +26,7 @@ LEVELS = {
     "clock_loss": BOTH,
     "vddl_loss": BOTH,
     "powerup": BOTH,
+    "powerup_pulse": BOTH,
     "preset_abort": BOTH,
     "phase_gen": BOTH,
     "nonoverlap_mismatch": BRIDGE,

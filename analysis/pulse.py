@@ -84,8 +84,9 @@ def junction_figures(table, vdd):
     return result, where
 
 
-def phase_windows(table, vdd, shortest=SHORTEST_PHASE):
-    """The cathodic and the anodic window, each from its low side closing to the sink's release.
+def phase_windows(table, vdd, shortest=SHORTEST_PHASE, kinds=("cathodic", "anodic")):
+    """The cathodic and the anodic window, or those of kinds alone, each from its low side closing to the
+    sink's release.
 
     STEER rises one cycle before the low side in the pre-set, so a window starts where both are high.
     STEER pulses shorter than shortest are counted as glitches.
@@ -93,7 +94,9 @@ def phase_windows(table, vdd, shortest=SHORTEST_PHASE):
     time = table["time"]
     steering = high_windows(time, table["v(xdut.steer)"], vdd / 2)
     windows = {}
-    for kind, gate in (("cathodic", "v(xdut.lss)"), ("anodic", "v(xdut.lsr)")):
+    gates = {"cathodic": "v(xdut.lss)", "anodic": "v(xdut.lsr)"}
+    for kind in kinds:
+        gate = gates[kind]
         found = []
         for low_start, low_end in high_windows(time, table[gate], vdd / 2):
             for steer_start, steer_end in steering:
@@ -103,7 +106,7 @@ def phase_windows(table, vdd, shortest=SHORTEST_PHASE):
         if len(found) != 1:
             raise MeasurementError(f"expected one {kind} window, found {len(found)}")
         windows[kind] = found[0]
-    if not windows["cathodic"][1] < windows["anodic"][0]:
+    if len(windows) == 2 and not windows["cathodic"][1] < windows["anodic"][0]:
         raise MeasurementError("the anodic window comes before the cathodic one")
     glitches = sum(1 for start, end in steering if end - start < shortest)
     return windows, glitches
@@ -278,6 +281,17 @@ def figures(table, vdd, load_ohm, setting_ma, overhead=True):
     return result
 
 
+def cathodic_figures(table, vdd, load_ohm):
+    """Mean current of a lone cathodic phase, with no anodic phase after it."""
+    time = table["time"]
+    load_current = (table["v(e_ret)"] - table["v(load_mid)"]) / load_ohm
+    windows, glitches = phase_windows(table, vdd, kinds=("cathodic",))
+    if high_windows(time, table["v(xdut.lsr)"], vdd / 2):
+        raise MeasurementError("the run has an anodic phase")
+    start, end = windows["cathodic"]
+    return {"steer_glitches": float(glitches), "cathodic_ma": mean_over(time, load_current, start, end) * 1e3}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", help="wrdata table; default pulse.txt in $SIGNOFF_DIR")
@@ -286,6 +300,8 @@ def main():
     parser.add_argument("--code", type=int, default=None, help="DAC code; default $SIGNOFF_CODE, else 255")
     parser.add_argument("--short", action="store_true",
                         help="phases of 2 us, too short for the overhead, which is then left out")
+    parser.add_argument("--cathodic-only", action="store_true",
+                        help="a lone cathodic phase, of which only the mean current is taken")
     args = parser.parse_args()
     path = table_path(args.table, "pulse.txt")
     vdd = supply(args.vdd, "vdd")
@@ -294,7 +310,11 @@ def main():
     if not 0 < code < 256:
         raise MeasurementError(f"code {code} is outside 1 to 255")
     print(f"reading {path} for code {code} on {load:g} Ohm")
-    report(figures(read_table(path, COLUMNS), vdd, load, code * LSB_MA, overhead=not args.short))
+    table = read_table(path, COLUMNS)
+    if args.cathodic_only:
+        report(cathodic_figures(table, vdd, load))
+    else:
+        report(figures(table, vdd, load, code * LSB_MA, overhead=not args.short))
 
 
 if __name__ == "__main__":

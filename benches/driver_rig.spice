@@ -7,23 +7,31 @@
 .options rshunt=1e12
 
 * supplies
+* A power-up run starts VDD at supply_from of its value and VDDL at logic_from of its own, and brings them
+* up by supply_ramp and logic_on. VDDL can be lost at vddl_off.
 .param vdd=3.6 vddl=1.8 rload=1k duty=0.5 clock_stop=1 clock_hold=0 vddl_off=1
-vsupply vdd 0 {vdd}
-vlogic vddl 0 pwl(0 {vddl} {vddl_off} {vddl} {vddl_off + 10n} 0)
+.param supply_from=1 supply_ramp=1n logic_from=1 logic_on=1n
+vsupply vdd 0 pwl(0 {supply_from * vdd} {supply_ramp} {vdd})
+vlogic vddl 0 pwl(0 {logic_from * vddl} {logic_on} {logic_from * vddl} {logic_on + 10n} {vddl} {vddl_off} {vddl}
++ {vddl_off + 10n} 0)
 
 * reference current with its source resistance
-ireference vdd iref 7.843u
+* The source needs 0.2 V under VDD, as a mirror on VDD would. While VCAS is still low after power-up,
+* nothing else stops IREF, and an ideal source charged it to hundreds of volts.
+breference vdd iref i = 7.843u * min(1, max(0, (v(vdd) - v(iref)) / 0.2))
 rreference vdd iref 100meg
 
 * bench clock, exactly 50% at the 50% level unless duty is set
-* The clock can be stopped at clock_stop for the watchdog runs, low or, with clock_hold=1, high.
-vclock clock_free 0 pulse(0 {vddl} 50n 0.3n 0.3n {duty * 100n - 0.3n} 100n)
+* The clock starts at clock_start and can be stopped at clock_stop for the watchdog runs, low or, with
+* clock_hold=1, high.
+.param clock_start=50n
+vclock clock_free 0 pulse(0 {vddl} {clock_start} 0.3n 0.3n {duty * 100n - 0.3n} 100n)
 bclock clock_source 0 v = time < {clock_stop} ? v(clock_free) : {clock_hold * vddl}
 rclock clock_source clk 100
 
-* reset released after 200 ns, and asserted again at reset_at for the single-fault runs
-.param reset_at=1
-vreset reset_source 0 pwl(0 0 200n 0 200.3n {vddl} {reset_at} {vddl} {reset_at + 0.3n} 0)
+* reset released at reset_release, and asserted again at reset_at for the single-fault runs
+.param reset_release=200n reset_at=1
+vreset reset_source 0 pwl(0 0 {reset_release} 0 {reset_release + 0.3n} {vddl} {reset_at} {vddl} {reset_at + 0.3n} 0)
 rreset reset_source rst_n 1k
 
 * host code through its source resistance, full scale unless code is set
@@ -55,10 +63,11 @@ xdut vdd vddl 0 iref clk e_stim e_ret code0 code1 code2 code3 code4 code5 code6 
 + hs_stim hs_ret ls_stim ls_ret sl chop preset comp_low hfcs_driver
 
 * electrode load and pins
+.param cpin=1p
 rload e_ret load_mid {rload}
 cload load_mid e_stim 1u
-cpin_stim e_stim 0 1p
-cpin_ret e_ret 0 1p
+cpin_stim e_stim 0 {cpin}
+cpin_ret e_ret 0 {cpin}
 
 * controller in Icarus
 * The thresholds of the input bridge are equal because an unknown band between them gives Icarus two posedges per clock edge.

@@ -10,7 +10,8 @@ vlogic vddl 0 0
 rclock clk 0 1k
 
 * reference current, which rises with the supply through its source
-ireference vdd iref 7.843u
+* The source needs 0.2 V under VDD, as a mirror on VDD would, so it cannot charge IREF above the supply.
+breference vdd iref i = 7.843u * min(1, max(0, (v(vdd) - v(iref)) / 0.2))
 rreference vdd iref 100meg
 
 * controller outputs, unpowered

@@ -260,6 +260,15 @@ Forced discharge closed S4 before LS_RET had opened
 Top level
 ---------
 
+IREF driven past the supply at power-up
+   The benches fed IREF from an ideal 7.843 uA source. Just after a VDD ramp
+   VCAS is still low, so the reference diode's cascode is off, and nothing
+   stopped the source: IREF and VB rose to about 500 V in the powerup_pulse
+   bench at tt and ss_cold, and at ss_cold were still at 257 V 31 us after the
+   ramp (while designing). The source in the rig and in the powerup bench now needs
+   0.2 V under VDD, as a mirror on VDD would, and VB then settles within 5 mV
+   14 to 21 us after the ramp (same bench, while designing).
+
 Shifter outputs shorted to their inputs
    The first top level named the shifted control nets ``hs_stim`` and so on, the
    same words as its ports ``HS_STIM`` in another case. SPICE node names ignore

@@ -203,3 +203,19 @@ def test_first_edge_read_at_its_guard(tmp_path, excess):
     # The window opens where STEER crosses mid-swing, half a sample before the step.
     assert result["flatness_first_pct"] == pytest.approx(excess * 100 * np.exp(-9.5 / 8), rel=0.06)
 
+
+@pytest.mark.parametrize("cathodic_ma", [0.97, 1.94])
+def test_lone_cathodic_phase(tmp_path, cathodic_ma):
+    print(f"a lone cathodic phase of {cathodic_ma} mA")
+    columns = pulse_columns(cathodic_ma=cathodic_ma, anodic_ma=0.0)
+    columns["v(xdut.lsr)"] = np.zeros_like(columns["time"])
+    path = write_table(tmp_path / "pulse.txt", columns)
+    result = pulse.cathodic_figures(read_table(path, pulse.COLUMNS), VDD, 1000.0)
+    assert result["cathodic_ma"] == pytest.approx(cathodic_ma, abs=0.005)
+
+
+def test_lone_cathodic_phase_refuses_an_anodic_one(tmp_path):
+    print("a cathodic phase followed by an anodic one, read as a lone cathodic phase")
+    path = write_table(tmp_path / "pulse.txt", pulse_columns())
+    with pytest.raises(MeasurementError):
+        pulse.cathodic_figures(read_table(path, pulse.COLUMNS), VDD, 1000.0)
