@@ -103,7 +103,7 @@ Operating conditions
      -
    * - Electrode load
      -
-     - 1 kOhm in series with 1 uF
+     - 1 kOhm in series with 1 uF, with 1 pF from each pin to ground
      -
    * - Phase length at full scale (us)
      -
@@ -112,8 +112,11 @@ Operating conditions
 
 The sign-off corners are tt (3.6 V, 27 C, VDDL 1.8 V), ss_cold (3.0 V, -20 C,
 VDDL 1.60 V, resistors and capacitors high) and ff_hot (5.5 V, 85 C, VDDL
-1.95 V, resistors and capacitors low). Full scale also holds at 2.7 V at
-ss_cold, which is printed as a stretch figure and gates nothing.
+1.95 V, resistors and capacitors low). Load flatness is also held at two
+crossings of these ranges that no corner makes, slow devices at 85 C and 3.0 V
+and fast devices at 85 C and 5.5 V, both with resistors and capacitors high.
+Full scale also holds at 2.7 V at ss_cold, which is printed as a stretch figure
+and gates nothing.
 
 Using the driver
 ----------------
@@ -121,10 +124,17 @@ Using the driver
 The figures in this section come from the CI run of commit e7fefa1, whose every
 row is in the table under Characteristics, unless another run is named.
 
-Hold RST_N low while the supplies come up. With VDDL or the clock absent the
-phase generator puts the bridge in discharge on its own, and a VDD ramp from 0
-in 2 us ends in discharge at every corner with 2.1 to 2.7 pC through the
-electrodes (powerup bench).
+Hold RST_N low while the supplies come up. After VDD and IREF reach their
+range, wait at least 25 us before the first pulse. The sink's bias settles over
+that time, and a pulse sent earlier can deliver from no current to over twice
+its setting: after a 1 us ramp of VDD and IREF, the first cathodic phase asked
+for 5 us after the ramp delivered 0.48 mA (tt), 0.002 mA (ss_cold) and 2.03 mA
+(ff_hot) at full scale, and 1.45, 1.80 and 1.03 mA when asked for 10 us after it
+(make review-powerup, review runs). Asked for 25 us after the ramp it stays
+within the full-scale limits (row powerup_first_pulse). With VDDL or the clock
+absent the phase generator puts the bridge in discharge on its own, and a VDD
+ramp from 0 in 2 us ends in discharge at every corner with 2.1 to 2.7 pC through
+the electrodes (powerup bench).
 
 A pulse starts when PHASE leaves 00. The controller latches CODE, enables the
 selected bits of the sink into their dump and opens the electrode short. The
@@ -147,9 +157,10 @@ poly resistor that stands for the 1 kOhm electrode. The hold is the state of a
 cleared mode register, so power-up, reset and the watchdog reach it as well.
 
 Each active phase starts with one pre-set cycle, the hold with the sink steered
-into N and the low side still open, so RREP puts X where the load will hold it.
-At the first falling CLK edge S4 opens, then RP opens and the low side closes
-while S2 stays closed, so the load current starts within a few nanoseconds. A
+into N and the low side still open, so RREP puts X near where the load will
+hold it. At the first falling CLK edge S4 opens, then RP opens and the low side
+closes while S2 stays closed, so the load current starts within a few
+nanoseconds. A
 phase ends in three cycles. At its last chopping edge the sink is steered into
 its dump, S1 opens and S2 closes and stays closed, so N keeps its path while
 the sink's current falls and never floats. One cycle later the low side opens
@@ -177,8 +188,8 @@ last edge (clock_loss and vddl_loss benches).
 
 The replica stands for the 1 kOhm bench load. On other loads the first 10 to
 20 ns of each phase settle with the load's own resistance: 10 ns after the
-first edge the load current is 6% high on 500 Ohm, and 14% and 26% low on
-1.5 kOhm and 2 kOhm (first-edge review run at tt in the review runs).
+first edge the load current is 10.5% high on 500 Ohm, and 16.9% and 29.7% low
+on 1.5 kOhm and 2 kOhm (short pulse at tt, make review-edges, review runs).
 
 Main curves
 -----------
@@ -245,7 +256,8 @@ sum of rows
 
 The transistor benches run the controller RTL inside ngspice through d_cosim,
 with real edges into the level shifters. Each pulse figure on transistors is
-taken from 10 us phases, and the 150 us phases at 20 Hz run on the model.
+taken from 10 us phases, but at the crossings and after power-up, where the
+phases last 2 us, and the 150 us phases at 20 Hz run on the model.
 
 .. include:: datasheet_rows.rst
 
@@ -337,6 +349,12 @@ These items stand open in the sign-off, and you may meet them:
   nominal load at those crossings (review runs).
 - The replica in the pre-set stands for the 1 kOhm bench load, so other loads
   settle over the first 10 to 20 ns of each phase (Using the driver).
+- The first edge of each phase also depends on the capacitance at the
+  electrode pins. The load-flatness figures are taken with 1 pF from each pin
+  to ground. With none, load flatness still holds, at 4.1% (tt), 6.4%
+  (ss_cold) and 5.6% (ff_hot), and at 9.1% and 8.4% at the crossings of slow
+  devices at 85 C and 3.0 V and of fast devices at 85 C and 5.5 V with
+  resistors and capacitors high (short pulse, make review-edges, review runs).
 - N holds 3.5 to 3.7 pF to ground with the sink and the bridge drawn, against
   the plan's 2 pF (model bench's block figure c_n_pf, CI run of e7fefa1). Each
   picofarad takes 1% of the load current during each capacitor ramp and gives

@@ -402,3 +402,30 @@ design run (design notes).
      - minor
      - Standby comes before the reference and the comparator are drawn.
      - none until the standby mode is built.
+
+Findings on the signed-off driver
+---------------------------------
+
+These were found with every row met, by whole-driver runs at crossings of the
+ranges and after power-up, and by reading the datasheet as a user.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R37
+     - Slow devices at 85 C and 3.0 V, resistors high: RREP started X 0.44 V low,
+       12.2% over the setting after the first edge.
+     - serious
+     - RREP shortened to 7.9 um.
+     - crossings rows load_flatness_slow_hot and load_flatness_fast_passives_high.
+   * - R38
+     - The datasheet omitted the pins' 1 pF and a wait after power-up.
+     - serious
+     - Both stated; wait 25 us.
+     - row powerup_first_pulse; make review-edges and review-powerup.

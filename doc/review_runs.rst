@@ -46,6 +46,9 @@ N, P1, P2 to the rails (pF)      0.67,   0.71,    0.64,
                                  0.45    0.44     0.45
 ===============================  ======  =======  ======
 
+These figures are from RREP of 9.5 um, before it was shortened to 7.9 um
+(design notes). The short pulse's first edges below are on the shorter RREP.
+
 The same deck at tt with other loads shows how far the replica stands for the
 electrode. The specification's row is taken at the 1 kOhm bench load.
 
@@ -76,6 +79,58 @@ With 2 kOhm the load current is 23% low 10 ns after each phase's first edge,
 because the pin side then settles with twice the resistance and the replica
 stands for 1 kOhm. The load is outside the specification's bench load, and the
 datasheet must state it.
+
+First edges of the short pulse (R37, R38)
+-----------------------------------------
+
+``make review-edges`` on commit 5887af6, the short_pulse bench (2 us phases,
+bridge and sink extracted) at tt on other loads, and with no capacitance at the
+electrode pins at the sign-off corners and at the two crossings of the
+crossings configuration: slow_hot (ss, 85 C, 3.0 V) and fast_passives_high
+(ff, 85 C, 5.5 V), both with resistors and capacitors high. The bench's own
+pins carry 1 pF each.
+
+==================  =======  ========  =======
+Figure, tt          500 Ohm  1.5 kOhm  2 kOhm
+==================  =======  ========  =======
+cathodic_ma         1.0067   0.9977    0.9915
+flatness_first_pct  10.50    16.89     29.71
+flatness_chop_pct   2.72     3.82      3.66
+==================  =======  ========  =======
+
+The first edge is high on 500 Ohm and low on the larger loads, since the replica
+stands for 1 kOhm, and the datasheet states it.
+
+==================  ======  =======  ======  ========  ==================  ==========
+Figure, no pins     tt      ss_cold  ff_hot  slow_hot  fast_passives_high  Limit
+==================  ======  =======  ======  ========  ==================  ==========
+flatness_first_pct  2.72    6.35     2.33    9.11      8.36
+flatness_pct        4.05    6.35     5.57    9.11      8.36                at most 10
+==================  ======  =======  ======  ========  ==================  ==========
+
+Without the pins' charge X rises more slowly after the first edge, so the
+current's excess grows by about 3 points at the crossings. Load flatness still
+holds everywhere, by 0.9 points at slow_hot.
+
+First pulse after power-up (R38)
+--------------------------------
+
+``make review-powerup`` on commit 5887af6, the powerup_pulse bench with the
+first pulse asked for 5, 10 and 20 us after a 1 us ramp of VDD and IREF,
+instead of the 25 us of its row. Each figure is the mean current of the first
+full-scale cathodic phase in mA, against 0.95 to 1.05.
+
+=======  ======  =======  ======
+Wait     tt      ss_cold  ff_hot
+=======  ======  =======  ======
+5 us     0.480   0.002    2.026
+10 us    1.451   1.797    1.032
+20 us    1.004   1.001    1.011
+=======  ======  =======  ======
+
+VCAS rises only as its unit branch charges its decoupling, so early pulses find
+the cascodes off or VB still high from IREF. From 20 us on every corner reads
+within 0.1% of its settled figure, and the datasheet asks for 25 us.
 
 Phase start from a forced level (R2)
 ------------------------------------
