@@ -121,7 +121,7 @@ and gates nothing.
 Using the driver
 ----------------
 
-The figures in this section come from the CI run of commit e7fefa1, whose every
+The figures in this section come from the CI run of commit 9f3fe8a, whose every
 row is in the table under Characteristics, unless another run is named.
 
 Hold RST_N low while the supplies come up. After VDD and IREF reach their
@@ -195,7 +195,7 @@ Main curves
 -----------
 
 The plots are drawn by ``analysis/figures.py`` from the CI run of commit
-e7fefa1. The full-scale biphasic pulse at tt, 10 us of each phase as the transistor
+9f3fe8a. The full-scale biphasic pulse at tt, 10 us of each phase as the transistor
 benches run it, with the load current on top and both blocking capacitors'
 voltages below. Each capacitor ramps for one half-period and is shorted for the
 next.
@@ -278,7 +278,8 @@ charges are taken over each phase's span, the DC as the mean load current over
 1 us of the armed rest before the cathodic phase, of the interphase and of the
 discharge after the pulse, and the largest current over the pulse. Every case
 ran at tt, and the three with the least DC margin there also at ss_cold and
-ff_hot.
+ff_hot. The cases ran with RREP 9.5 um long, before it was shortened to
+7.9 um, and have not run again since.
 
 .. include:: single_faults.rst
 
@@ -356,7 +357,7 @@ These items stand open in the sign-off, and you may meet them:
   devices at 85 C and 3.0 V and of fast devices at 85 C and 5.5 V with
   resistors and capacitors high (short pulse, make review-edges, review runs).
 - N holds 3.5 to 3.7 pF to ground with the sink and the bridge drawn, against
-  the plan's 2 pF (model bench's block figure c_n_pf, CI run of e7fefa1). Each
+  the plan's 2 pF (model bench's block figure c_n_pf, CI run of 9f3fe8a). Each
   picofarad takes 1% of the load current during each capacitor ramp and gives
   it back just after the next edge, so by that estimate the load current
   between edges sits about 3.5% below its period's mean, which the

@@ -317,7 +317,28 @@ Pulse bench run time
    One pulse run stays over the 6 minutes of the plan (468 to 499 s in the CI
    run of bdb008d, 504 to 595 s in that of 0914396 and 622 to 667 s in that
    of 126bfb3), and it
-   is listed as open. The whole CI stays within its 120 CPU-minutes (README).
+   is listed as open.
+
+   On the machine of the CI run of 9f3fe8a a pulse run took 1503 to 1651 s and
+   the whole CI 273.6 CPU-minutes (README). These solver settings were tried on
+   the short_pulse bench at tt with the extracted bridge and sink, four or five
+   runs at once, against 418 to 428 s with the rig's own settings (while
+   designing):
+
+   - trtol 14, itl4 25, or abstol 1e-10: the same time points and figures, 399
+     to 412 s.
+   - vntol 1e-5 with abstol 1e-10: 398 s, the figures within 0.03 points.
+   - method gear: 18076 time points against 12792, 505 s.
+   - bypass on: 231 s, but the mean current moved by 0.3%, the VCAS shift
+     from 1.6 to 4.5 mV and the per-period current from 0.04 to 0.24%.
+   - reltol 5e-3: 295 s, with flatness after the chopping edges 0.37 points
+     higher.
+   - chgtol 1e-13: 212 s with the figures within 0.15 points and the overhead
+     at code 1 1.5 uA higher, but at 3e-13 the same bench read 79% of
+     flatness and a 0.75 V capacitor swing, and at 1e-12 two STEER glitches.
+     A setting that near to failing is not taken.
+
+   None is taken, and the CI's CPU time is listed as open.
 
 Flatness windows of the pulse script
    With steps of up to 4 ns the 30 ns between a phase's first two edges holds
