@@ -137,8 +137,10 @@ review-gap: all
 
 # first edges of the short pulse on other loads, and with no capacitance at the pins
 review-edges: all
-	signoff sim $(REVIEW) short_pulse --corner tt --at rload=500,1.5k,2k --out build/review/edge_loads
-	signoff sim $(REVIEW) short_pulse --corner $(CORNERS),slow_hot,fast_passives_high --at cpin=0 --out build/review/edge_no_pins
+	signoff sim $(CONFIG) short_pulse --corner tt --at rload=500,1.5k,2k --out build/review/edge_loads
+	signoff sim $(CONFIG) short_pulse --corner $(CORNERS) --at cpin=0 --out build/review/edge_no_pins
+	signoff sim signoff/crossings.toml short_pulse --corner slow_hot,fast_passives_high --at cpin=0 \
+		--out build/review/edge_no_pins_crossings
 
 # the first pulse after a fast power-up, sent sooner than the datasheet's wait
 review-powerup: all

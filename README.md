@@ -25,7 +25,7 @@ The bridge and the sink are drawn (`layout/hfcs_bridge.py`, `layout/dac_sink.py`
 
 ## Status of this commit
 
-The replica RREP is 7.9 um long instead of 9.5 um, so that the pre-set starts X near the level that the 1 kOhm load holds at every corner and at the crossings of hot devices with resistors high, where the load current had read up to 12.2% over its setting 10 ns after each phase's first edge (design review R37). A second configuration, `signoff/crossings.toml`, holds load flatness at two such crossings. The driver's configuration has a new row, powerup_first_pulse, for the first full-scale pulse 25 us after a fast power-up, the wait that the datasheet now asks for, and the datasheet states the electrode pins' 1 pF (R38). The benches' IREF source now needs 0.2 V under VDD instead of being ideal. The results below come from the CI run of commit 9f3fe8a, which includes all of this and ended with `SIGNOFF PASS` for all four configurations on a clean clone with an empty HOME. The commits after it change only documents and the datasheet's generated table and plots.
+The replica RREP is 7.9 um long instead of 9.5 um, so that the pre-set starts X near the level that the 1 kOhm load holds at every corner and at the crossings of hot devices with resistors high, where the load current had read up to 12.2% over its setting 10 ns after each phase's first edge (short_pulse design runs on commit 96e51f7, design notes; design review R37). A second configuration, `signoff/crossings.toml`, holds load flatness at two such crossings. The driver's configuration has a new row, powerup_first_pulse, for the first full-scale pulse 25 us after a fast power-up, the wait that the datasheet now asks for, and the datasheet states the electrode pins' 1 pF (R38). The benches' IREF source now needs 0.2 V under VDD instead of being ideal. The results below come from the CI run of commit 9f3fe8a, which includes all of this and ended with `SIGNOFF PASS` for all four configurations on a clean clone with an empty HOME. The commits after it change only documents and the datasheet's generated table and plots.
 
 ## Results
 
